@@ -1,6 +1,10 @@
-# benches/retention.sp on the real cells: a copy of the project whose keeper is wired to VDD (a patch
-# that says it is a deliberate test bug) must give kept = 0 (second review of the plan, case 1).
-# It runs the bench on the schematics through `signoff sim`, at tt, in a copy under build/tests.
+# benches/retention.sp on the real cells, each case a patch under tests/cases/retention/ applied to a
+# copy of the project (second review of the plan, case 1):
+# - the keeper wired to VDD loses its state: kept = 0;
+# - VDD held at 60 mV, 10 mV past the 50 mV rule, while both values read back: kept = 0;
+# - VDD held at 40 mV, 10 mV inside the rule: kept = 1;
+# - the run ends before the read-backs: no kept figure, and signoff sim fails.
+# It runs the bench on the schematics through `signoff sim`, at tt, in copies under build/tests.
 package require tcltest 2.5
 
 namespace eval retention_test {
@@ -17,6 +21,14 @@ namespace eval retention_test {
                 file copy [file join $root $entry] [file join $folder $entry]
             }
         }
+        return $folder
+    }
+
+    # A copy of the project with one patch of tests/cases/retention applied.
+    proc patched {name} {
+        variable root
+        set folder [copy_project $name]
+        exec patch -p1 -d $folder -i [file join $root tests cases retention $name.patch]
         return $folder
     }
 
@@ -42,3 +54,20 @@ tcltest::test retention-1 {a keeper wired to VDD loses its state: kept = 0} -bod
     lassign [retention_test::sim $folder] status figures output
     list [dict get $figures kept] [expr {[dict get $figures vdd_off_max_mv] < 50}]
 } -result {0 1}
+
+tcltest::test retention-2 {VDD held at 60 mV while both values read back: kept = 0} -body {
+    lassign [retention_test::sim [retention_test::patched vdd_floor_60mv]] status figures output
+    set top 1.2
+    list [dict get $figures kept] [expr {[dict get $figures vdd_off_max_mv] > 50}] \
+        [expr {[dict get $figures k1_q] >= 0.9 * $top}] [expr {[dict get $figures k0_q] <= 0.1 * $top}]
+} -result {0 1 1 1}
+
+tcltest::test retention-3 {VDD held at 40 mV: kept = 1} -body {
+    lassign [retention_test::sim [retention_test::patched vdd_floor_40mv]] status figures output
+    list $status [dict get $figures kept] [expr {[dict get $figures vdd_off_max_mv] < 50}]
+} -result {0 1 1}
+
+tcltest::test retention-4 {a run that ends before the read-backs gives no kept figure and fails} -body {
+    lassign [retention_test::sim [retention_test::patched readback_missing]] status figures output
+    list $status [dict exists $figures kept] [regexp {found nothing} $output]
+} -result {1 0 1}

@@ -20,8 +20,10 @@ of each run.
 tests/benches.test runs the hold, bootstrap and retention decks' own arithmetic on behavioural stand-ins for
 the cells (tests/cases/benches): Q 0.1% of VDD either side of 90% and 10% of VDD, the worse current in both
 orders, a boost that the stand-in's formula sets at 600 mV, an NQ that never rises, a keeper that loses its
-state, a header stuck on, a Q that never comes back, and a missing cell. tests/retention.test runs the retention bench on the real
-schematics of a copy whose keeper is wired to VDD, which must give kept = 0.
+state, a header stuck on, a Q that never comes back, and a missing cell. tests/retention.test runs the
+retention bench on the real schematics of patched copies (tests/cases/retention): a keeper wired to VDD
+(kept = 0), VDD held at 60 mV while both values read back (kept = 0), VDD held at 40 mV (kept = 1), and a run
+that ends before the read-backs (no kept figure; signoff sim fails).
 
 ## How the built benches decide
 

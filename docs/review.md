@@ -32,6 +32,6 @@ rule is written into the part's description.
 
 | case | what it found | rule for the part | state |
 |---|---|---|---|
-| 1 | The retention bench could pass with VDD never collapsing: with 100 fF on VDD and about 1 nA of net leakage, VDD falls 10 mV a microsecond, and the header's own leakage can hold VDD near VDDC. A keeper wired to VDD by mistake, in schematic and layout alike, would then keep both values, and hold_ret runs with VDD on. | After SLEEP rises, a bench switch pulls VDD below 50 mV and keeps it there for the whole hold time, released just before wake-up; the bench fails when VDD was not below 50 mV (benches/README.md, retention). | shown: with VDD forced below 50 mV (highest 0.011 mV at tt, 0.021 mV at ss), kept = 1 at tt and ss in the CI run (spec item retention_kept); tests/retention.test, a copy whose keeper is wired to VDD, gives kept = 0; tests/benches.test (benches-15) gives kept = 0 when VDD never falls below 50 mV |
+| 1 | The retention bench could pass with VDD never collapsing: with 100 fF on VDD and about 1 nA of net leakage, VDD falls 10 mV a microsecond, and the header's own leakage can hold VDD near VDDC. A keeper wired to VDD by mistake, in schematic and layout alike, would then keep both values, and hold_ret runs with VDD on. | After SLEEP rises, a bench switch pulls VDD below 50 mV and keeps it there for the whole hold time, released just before wake-up; the bench fails when VDD was not below 50 mV (benches/README.md, retention). | shown: with VDD forced below 50 mV (highest 0.011 mV at tt, 0.021 mV at ss), kept = 1 at tt and ss in the CI run (spec item retention_kept); tests/retention.test, a copy whose keeper is wired to VDD, gives kept = 0, and copies whose bench switch holds VDD at 60 mV and 40 mV give kept = 0 and kept = 1 with both values read back; tests/benches.test (benches-15) gives kept = 0 when VDD never falls below 50 mV |
 | 2 | GATE-to-Q push-out cannot measure a latch's setup or hold at GATE falling: GATE-to-Q starts at GATE rising. A D change while the latch is still open is captured with an unchanged GATE-to-Q, so hold reads as passed; a safe late D pushes GATE-to-Q out, so setup follows the bench's pulse width. | Setup by a search on D-to-Q push-out; hold by a stated limit of disturbance at Q; for both, the intended value on N1 and Q well after GATE has fallen; the plain sweep that checks setup uses the same criterion (char/README.md). | not built yet (signoff/pending: plan:case:latch_constraints) |
 | 3 | The retention keeper has no means of meeting retention_current's 1,000 nA: with N1 high and NQ low, M1 keeps X near VDDC, so M2 conducts through M4 and M5 for the whole sleep; the plan's first estimate is 43 uA at tt. Weakening M2 about 43 times would leave NQ's rise at about 3 ns to mid-supply. | mrl_rlatvbst_1 puts a PMOS between VDDC and M2's drain, gate N1, body VDDC, which cuts the path while NQ is low and conducts when NQ must rise; its study states the current per state (cells/mrl_rlatvbst_1/README.md). | shown: with MPC, the retained VDDC current is 0.256 nA (kept 1) and 0.730 nA (kept 0) at tt as DC states, against 19,770 nA without it (study/ret, cells/mrl_rlatvbst_1/README.md); the retention bench reads 2.421 nA at tt in the CI run (spec item retention_current, at most 1,000 nA) |

@@ -126,9 +126,11 @@ kept 1 and kept 0, each case on its own header (`mrl_hdrsw_1`) and VDD domain of
   scratch transient of the schematic at tt, from the kept-0 state with VDD at 0 V, had NQ at 0.84 V after 1 us
   and 1.07 V after 1 ms.
 - tests/retention.test runs the bench on a copy whose keeper is wired to VDD (tests/cases/retention/
-  keeper_on_vdd.patch, on the schematic): kept = 0, with VDD below 50 mV throughout. tests/benches.test runs it
-  on behavioural stand-ins: a header stuck on (VDD never below 50 mV) and a Q that never comes back each give
-  kept = 0.
+  keeper_on_vdd.patch, on the schematic): kept = 0, with VDD below 50 mV throughout. On copies whose bench
+  switch holds VDD at 60 mV and at 40 mV, both values read back and the bench gives kept = 0 and kept = 1: the
+  50 mV rule alone decides. A run that ends before the read-backs gives no kept figure, and fails.
+  tests/benches.test runs it on behavioural stand-ins: a header stuck on (VDD never below 50 mV) and a Q that
+  never comes back each give kept = 0.
 
 Static hold with VDD on, the hold bench: ret_ok = 1 at tt and ss; 0.273 nA stored 1 and 1.331 nA stored 0 at tt,
 1.191 and 1.702 nA at ss (VDD and VDDC together).
