@@ -13,6 +13,8 @@ namespace eval mrl {
     variable ports {}
     variable psd_add {}
     variable psd_cut {}
+    # Gat.d, GatPoly to Activ: the step back of a wide Activ beside an L = 0.50 gate.
+    variable gat_d 0.07
 }
 
 # --- Plain shapes -------------------------------------------------------------------
@@ -221,6 +223,54 @@ proc mrl::via1 {x y {m1dir h} {m2dir h}} {
         } else {
             mrl::rect $type [expr {$x - $b}] [expr {$y - $a}] [expr {$x + $b}] [expr {$y + $a}]
         }
+    }
+}
+
+# --- Numbers of the single-height rows ---------------------------------------------------
+
+# Set, in the caller, the numbers that every single-height latch derives from the template:
+#   n1 n2 p1 p2  device rows: NMOS W = 0.50 from the bottom of its window, PMOS W = 0.72 from the top
+#   w gl2        half a contact (0.08), half an L = 0.13 gate (0.065)
+#   pc ac pad    contact to gate centre (0.255), Activ end to contact centre (0.15), half a poly
+#                contact's pad (0.15)
+#   cap gat_d    Gat.c (0.18), Gat.d, GatPoly to Activ (0.07)
+#   gap          contact to contact across an island break (0.51)
+#   nd ns pd ps  contact areas {y1 y2}: drains keep clear of the rails; sources run to the Activ edge
+#                next to their rail
+proc mrl::row_numbers {} {
+    set n1 $mrl::t::n_lo
+    set n2 [expr {$n1 + 0.50}]
+    set p2 $mrl::t::p_hi
+    set p1 [expr {$p2 - 0.72}]
+    set w [expr {$mrl::t::cont / 2.0}]
+    set gl2 [expr {$mrl::t::gate_l / 2.0}]
+    set pc [expr {$mrl::t::cont_gate + $w + $gl2}]
+    set ac [expr {$mrl::t::act_cont + $w}]
+    set pad [expr {$w + $mrl::t::poly_cont}]
+    set cap $mrl::t::poly_end
+    set gat_d $mrl::gat_d
+    set gap [expr {2 * $ac + $mrl::t::act_space}]
+    set nd [list $mrl::t::dc_lo [expr {$n2 - $mrl::t::act_cont}]]
+    set ns [list [expr {$n1 + $mrl::t::act_cont}] [expr {$n2 - $mrl::t::act_cont}]]
+    set pd [list [expr {$p1 + $mrl::t::act_cont}] $mrl::t::dc_hi]
+    set ps [list [expr {$p1 + $mrl::t::act_cont}] [expr {$p2 - $mrl::t::act_cont}]]
+    foreach name {n1 n2 p1 p2 w gl2 pc ac pad cap gat_d gap nd ns pd ps} {
+        uplevel 1 [list set $name [set $name]]
+    }
+}
+
+# Set, in the caller, the contact pitches beside the VB-ST stage's L = 0.50 gates (M2 and M3):
+#   l_long  0.50
+#   pc_m3   contact to M3's gate centre, keeping Cnt.f (0.44)
+#   pc_m2   contact to M2's gate centre: the wide Activ steps back by Gat.d from the gate and the
+#           contact keeps Cnt.c in it (0.47)
+proc mrl::long_gate_numbers {} {
+    set w [expr {$mrl::t::cont / 2.0}]
+    set l_long 0.50
+    set pc_m3 [expr {$mrl::t::cont_gate + $w + $l_long / 2.0}]
+    set pc_m2 [expr {$mrl::gat_d + $mrl::t::act_cont + $w + $l_long / 2.0}]
+    foreach name {l_long pc_m3 pc_m2} {
+        uplevel 1 [list set $name [set $name]]
     }
 }
 

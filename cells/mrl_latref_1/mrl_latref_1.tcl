@@ -20,22 +20,7 @@ mrl::begin mrl_latref_1 10 CORE {D GATE Q VDD VSS VDDC}
 
 # --- Numbers ---------------------------------------------------------------------------
 
-# Device rows: NMOS W = 0.50 from the bottom of its window, PMOS W = 0.72 from the top of its window.
-set n1 $mrl::t::n_lo
-set n2 [expr {$n1 + 0.50}]
-set p2 $mrl::t::p_hi
-set p1 [expr {$p2 - 0.72}]
-set w   [expr {$mrl::t::cont / 2.0}]                                        ;# half a contact, 0.08
-set gl2 [expr {$mrl::t::gate_l / 2.0}]                                      ;# half a gate, 0.065
-set pc  [expr {$mrl::t::cont_gate + $w + $gl2}]                             ;# contact to gate centre, 0.255
-set ac  [expr {$mrl::t::act_cont + $w}]                                     ;# Activ end to contact centre, 0.15
-set pad [expr {$w + $mrl::t::poly_cont}]                                    ;# half a poly contact's pad, 0.15
-
-# Contact areas: drains keep clear of the rails; sources run to the Activ edge next to their rail.
-set nd [list $mrl::t::dc_lo [expr {$n2 - $mrl::t::act_cont}]]
-set ns [list [expr {$n1 + $mrl::t::act_cont}] [expr {$n2 - $mrl::t::act_cont}]]
-set pd [list [expr {$p1 + $mrl::t::act_cont}] $mrl::t::dc_hi]
-set ps [list [expr {$p1 + $mrl::t::act_cont}] [expr {$p2 - $mrl::t::act_cont}]]
+mrl::row_numbers
 
 # x of each column. 0.265 puts Activ 0.115 from the left edge and 0.11 from the right, over half
 # Act.b (0.105). D stands 0.705 right of GATEB, which puts Q (x = 3.52) 0.08 from the Metal2 track at

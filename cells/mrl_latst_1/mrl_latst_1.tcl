@@ -22,23 +22,12 @@ mrl::begin mrl_latst_1 13 CORE {D GATE Q VDD VSS VDDC}
 # Device rows: NMOS W = 0.50 from the bottom of its window, PMOS W = 0.72 from the top of its window.
 # The two W = 0.30 devices keep the Activ edge between the rows: XMN7 the top of the NMOS row,
 # XMP7 the bottom of the PMOS row, so their contacts keep dc_lo and dc_hi.
-set n1 $mrl::t::n_lo
-set n2 [expr {$n1 + 0.50}]
+mrl::row_numbers
 set n1_fb [expr {$n2 - 0.30}]
-set p2 $mrl::t::p_hi
-set p1 [expr {$p2 - 0.72}]
 set p2_fb [expr {$p1 + 0.30}]
-set pc [expr {$mrl::t::cont_gate + $mrl::t::cont / 2.0 + $mrl::t::gate_l / 2.0}]   ;# contact to gate centre, 0.255
-set ac [expr {$mrl::t::act_cont + $mrl::t::cont / 2.0}]                             ;# Activ end to contact centre, 0.15
-set pad [expr {$mrl::t::cont / 2.0 + $mrl::t::poly_cont}]                            ;# half a poly contact's pad, 0.15
-set w [expr {$mrl::t::cont / 2.0}]
 set cc $mrl::t::act_cont
 
-# Contact areas: drains keep clear of the rails; sources run to the Activ edge next to their rail.
-set nd [list $mrl::t::dc_lo [expr {$n2 - $cc}]]
-set ns [list [expr {$n1 + $cc}] [expr {$n2 - $cc}]]
-set pd [list [expr {$p1 + $cc}] $mrl::t::dc_hi]
-set ps [list [expr {$p1 + $cc}] [expr {$p2 - $cc}]]
+# Contact areas of the W = 0.30 devices, within their rows as mrl::row_numbers sets nd, ns, pd and ps.
 set n_fb [list [expr {$n1_fb + $cc}] [expr {$n2 - $cc}]]
 set p_fb [list [expr {$p1 + $cc}] [expr {$p2_fb - $cc}]]
 

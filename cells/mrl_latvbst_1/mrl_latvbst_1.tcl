@@ -27,31 +27,8 @@ mrl::begin mrl_latvbst_1 16 CORE {D GATE Q VDD VSS VDDC}
 
 # --- Numbers ---------------------------------------------------------------------------
 
-# Device rows: NMOS W = 0.50 from the bottom of its window, PMOS W = 0.72 from the top of its window.
-set n1 $mrl::t::n_lo
-set n2 [expr {$n1 + 0.50}]
-set p2 $mrl::t::p_hi
-set p1 [expr {$p2 - 0.72}]
-set w   [expr {$mrl::t::cont / 2.0}]                                        ;# half a contact, 0.08
-set gl2 [expr {$mrl::t::gate_l / 2.0}]                                      ;# half a gate, 0.065
-set pc  [expr {$mrl::t::cont_gate + $w + $gl2}]                             ;# contact to L = 0.13 gate centre, 0.255
-set ac  [expr {$mrl::t::act_cont + $w}]                                     ;# Activ end to contact centre, 0.15
-set pad [expr {$w + $mrl::t::poly_cont}]                                    ;# half a poly contact's pad, 0.15
-set cap $mrl::t::poly_end                                                   ;# Gat.c, 0.18
-set gat_d 0.07                                                              ;# Gat.d: GatPoly to Activ
-set gap [expr {2 * $ac + $mrl::t::act_space}]                               ;# contact to contact across an island break, 0.51
-
-# M2 and M3 have L = 0.50. Beside M3 the contact keeps Cnt.f; beside M2 the wide Activ steps back
-# by Gat.d from the gate and the contact keeps Cnt.c in it.
-set l_long 0.50
-set pc_m3 [expr {$mrl::t::cont_gate + $w + $l_long / 2.0}]                   ;# 0.44
-set pc_m2 [expr {$gat_d + $mrl::t::act_cont + $w + $l_long / 2.0}]           ;# 0.47
-
-# Contact areas: drains keep clear of the rails; sources run to the Activ edge next to their rail.
-set nd [list $mrl::t::dc_lo [expr {$n2 - $mrl::t::act_cont}]]
-set ns [list [expr {$n1 + $mrl::t::act_cont}] [expr {$n2 - $mrl::t::act_cont}]]
-set pd [list [expr {$p1 + $mrl::t::act_cont}] $mrl::t::dc_hi]
-set ps [list [expr {$p1 + $mrl::t::act_cont}] [expr {$p2 - $mrl::t::act_cont}]]
+mrl::row_numbers
+mrl::long_gate_numbers
 
 # x of each column. The left island starts at Act.b / 2 from the cell's edge.
 set x_q    [expr {$mrl::t::act_space / 2.0 + $ac}]
