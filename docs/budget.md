@@ -75,3 +75,10 @@ time, 346.5 s of CPU (320.2 s user, 26.3 s system), 5.8 CPU-minutes against the 
 | total | `make test`, which runs the tests beside the cells and the block | 103 | 86 |
 
 The block step alone, run by `make block` on this machine: 47 s wall, 69.6 s CPU (1.2 CPU-minutes; block/README.md).
+
+## After the retention bench's limit cases (commit 59befbf)
+
+`time bash .ci/run` on a clean clone of commit c60a991 with an empty HOME, this machine (8 cores):
+108.7 s of wall time, 365.6 s of CPU (338.7 s user, 26.9 s system), 6.1 CPU-minutes against the plan's 86.
+The tests step is 209 tests and took 44 s: tests/retention.test now runs the retention bench on four patched
+copies (about 6 s each). The other steps are as after the block.
