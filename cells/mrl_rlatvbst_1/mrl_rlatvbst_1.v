@@ -1,31 +1,12 @@
 // mrl_rlatvbst_1: the VB-ST retention latch, as a Verilog model in the kit's style.
-// Q follows D while GATE = 1 and SLEEP_B = 1, and holds otherwise: SLEEP_B = 0 keeps the state
-// whatever GATE does. The enable is GATE & SLEEP_B, as the cell's NAND and inverter on VDDC make it.
-// The function is the project's own UDP mrl_latch; no delay is written here: specify blocks come
-// from the Liberty tables (design review R-13). Power pins are not modelled, as in the kit's models,
-// so VDD going off is not modelled either.
+// Q follows D while GATE = 1 and SLEEP_B = 1, and holds otherwise: SLEEP_B = 0 keeps the state whatever
+// GATE does. The enable is GATE & SLEEP_B, as the cell's NAND and inverter on VDDC make it. The function
+// is the project's own UDP mrl_latch (cells/mrl_udp.v); no delay is written here: specify blocks come from
+// the Liberty tables (design review R-13). Power pins are not modelled, as in the kit's models, so VDD
+// going off is not modelled either.
 `timescale 1ns/10ps
 
-`ifdef _udp_def_mrl_latch_
-`else
-`define _udp_def_mrl_latch_
-// q follows d while en = 1, holds while en = 0; an x on en keeps q only where d equals it.
-// A change of the notifier v makes q unknown.
-primitive mrl_latch (q, v, en, d);
-    output q;
-    reg q;
-    input v, en, d;
-    table
-    //  v en d : q : q+
-        * ?  ? : ? : x;
-        ? 1  0 : ? : 0;
-        ? 1  1 : ? : 1;
-        ? x  0 : 0 : -;
-        ? x  1 : 1 : -;
-        ? 0  ? : ? : -;
-    endtable
-endprimitive
-`endif
+`include "../mrl_udp.v"
 
 `celldefine
 module mrl_rlatvbst_1 (Q, D, GATE, SLEEP_B);

@@ -61,6 +61,7 @@ that is not built yet.
     magic/          drawing procedures (mrl.tcl), the batch runner, and implants.py (the pSD band)
     cells/CELL/     CELL.spice (schematic), CELL.tcl (layout script), CELL.v (Verilog model, where the cell
                     has logic), README.md
+    cells/mrl_udp.v the UDP mrl_latch, which the latches' models include
     benches/        ngspice decks of the specification's benches (README: the benches and their rules)
     study/          study decks and their runner (tclsh study/run.tcl STUDY CELL...), not run by CI:
                     latch/ (delays, hold under D, thresholds; one latch a run), vbst/ (M2 and M3 of the VB-ST),
