@@ -1,25 +1,22 @@
-# mosretainlatch: every step of the flow, one target a step. Each step prints its time.
-#   make          check the tools, then build the cells, extract them, write the Liberty, build the demo
-#                 block and run the sign-off
-#   make test     the project's tests, then cells, extract, lib, block and signoff; prints signoff/pending
-#   make study    the study decks at tt and ss (not run by CI)
-#   make views    a developer's step: copy the built LEF over lef/ (never run by CI)
-#   make block    the demo block by OpenROAD-flow-scripts on platform/mrl, into build/block
-#   make picture  docs/mrl_demo.png of the routed block, by KLayout in batch (not run by CI)
+# ------------------------------------------------------------------------
+# Makefile    cells, extraction, Liberty, block and sign-off
+# ------------------------------------------------------------------------
 
-SHELL := /bin/bash
+SHELL   := /bin/bash
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-CONFIG := signoff/mosretainlatch.toml
-CELLS := $(notdir $(patsubst %/,%,$(dir $(wildcard cells/*/*.tcl))))
-GDS := $(CELLS:%=build/gds/%.gds)
+CONFIG  := signoff/mosretainlatch.toml
+CELLS   := $(notdir $(patsubst %/,%,$(dir $(wildcard cells/*/*.tcl))))
+GDS     := $(CELLS:%=build/gds/%.gds)
 DRAWING := magic/mrl.tcl magic/run.tcl magic/implants.py template/mrl.tcl
-# Magic runs in parallel, one a core; each writes only its own cell's files.
+# Magic runs one cell a core; each run writes only its own cell's files.
 MAKEFLAGS += -j$(shell nproc)
 TIMED = t0=$$(date +%s); trap 'echo "step $@: $$(( $$(date +%s) - t0 )) s"' EXIT;
 
 .PHONY: all setup cells extract lib block picture signoff test unit views study clean
 
 all: signoff
+
+# -- Build -------------------------------------------------------------------
 
 setup:
 	@$(TIMED) bash .ci/tools
@@ -36,14 +33,11 @@ build/gds/%.gds: cells/$$*/$$*.tcl $(DRAWING) | setup
 extract: cells
 	@$(TIMED) signoff extract $(CONFIG) $(CELLS)
 
-# The Liberty at tt and ss from char/cells/*.tcl and the built LEF (no timing tables yet).
+# Liberty at tt and ss
 lib: cells
 	@$(TIMED) tclsh char/liberty.tcl
 
-# The demo block (block/README.md): block/flow.sh runs ORFS with PLATFORM_DIR=platform/mrl on the Liberty
-# and the cells' GDS; its log is build/log/block.log.
-# Then block/sleep_drivers.tcl reads the final database: SLEEP, SLEEP_B and every header's gate must
-# be driven from block pins or VDDC cells (design review R-3).
+# Demo block, then its sleep-net drivers
 block: cells lib
 	@$(TIMED) mkdir -p build/log && block/flow.sh > build/log/block.log 2>&1 \
 	  || { grep -E 'ERROR|Error' build/log/block.log | head -n 20; echo "see build/log/block.log"; exit 1; }; \
@@ -51,10 +45,7 @@ block: cells lib
 	    > build/log/sleep_drivers.log 2>&1; status=$$?; grep '^sleep_drivers:' build/log/sleep_drivers.log; \
 	  exit $$status
 
-picture:
-	@$(TIMED) test -f build/block/6_final.gds || { echo "no build/block/6_final.gds: run make block"; exit 1; }; \
-	  klayout -zz -r block/picture.py -rd gds=build/block/6_final.gds \
-	    -rd lyp=$(FLOW_HOME)/platforms/ihp-sg13g2/sg13g2.lyp -rd out=docs/mrl_demo.png
+# -- Checks ------------------------------------------------------------------
 
 signoff: cells extract lib block
 	@$(TIMED) signoff run $(CONFIG)
@@ -66,11 +57,18 @@ test: unit cells extract lib block
 	@$(TIMED) status=0; signoff run $(CONFIG) || status=$$?; \
 	  echo "signoff/pending:"; sed 's/^/  /' signoff/pending; exit $$status
 
-# The latch study runs one cell at a time: its run folder is build/study/latch/CORNER.
+# -- Developer's steps -------------------------------------------------------
+
+# The latch study shares one run folder, build/study/latch/CORNER, so its cells run one at a time.
 study: extract
 	@$(TIMED) for cell in mrl_latref_1 mrl_latst_1 mrl_latvbst_1 mrl_rlatvbst_1; do \
 	  echo "study latch $$cell"; tclsh study/run.tcl latch $$cell || exit 1; done; \
 	  tclsh study/run.tcl vbst mrl_latvbst_1 && tclsh study/run.tcl ret mrl_rlatvbst_1
+
+picture:
+	@$(TIMED) test -f build/block/6_final.gds || { echo "no build/block/6_final.gds: run make block"; exit 1; }; \
+	  klayout -zz -r block/picture.py -rd gds=build/block/6_final.gds \
+	    -rd lyp=$(FLOW_HOME)/platforms/ihp-sg13g2/sg13g2.lyp -rd out=doc/mrl_demo.png
 
 views: cells
 	@$(TIMED) mkdir -p lef && cp build/lef/*.lef lef/ && echo "lef/: $$(ls lef | tr '\n' ' ')"

@@ -1,10 +1,11 @@
-# Run every tests/*.test file in one interpreter and end with a plain line 'N passed, N failed'.
-# tclsh tests/all.tcl [-match PATTERN]
+# ------------------------------------------------------------------------
+# all.tcl    unit tests in one interpreter
+# ------------------------------------------------------------------------
 package require tcltest 2.5
 
 set here [file dirname [file normalize [info script]]]
 set ::mrl_root [file dirname $here]
-# Scratch folders of the tests go under build/, which is never committed.
+# Scratch folders under build/
 file mkdir [file join $::mrl_root build tests]
 tcltest::configure -verbose {body error} -tmpdir [file join $::mrl_root build tests] {*}$argv
 if {[lsearch -exact $argv -match] >= 0} {
@@ -17,7 +18,7 @@ set passed $tcltest::numTests(Passed)
 set failed $tcltest::numTests(Failed)
 set skipped $tcltest::numTests(Skipped)
 if {$skipped > 0 && ![info exists ::matching]} {
-    # A skipped test is an unrun check: it counts as a failure here, but for a run narrowed by -match.
+    # A skipped test is an unrun check, so it counts as a failure unless -match narrowed the run.
     puts "skipped: [join [array names tcltest::skippedBecause] ", "]"
     incr failed $skipped
 }

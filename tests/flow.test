@@ -1,10 +1,11 @@
-# The flow: CI's test command never copies built views over the committed ones (design review R-6),
-# and .ci/run calls the README's test command.
+# ------------------------------------------------------------------------
+# flow.test    make targets and the CI job
+# ------------------------------------------------------------------------
 package require tcltest 2.5
 
 namespace eval flow_test {
     variable root $::mrl_root
-    # The commands that 'make -n TARGET' would run, as one text. -B lists every step, built or not.
+    # Commands of a target; -B lists every step, built or not
     proc plan {target} {
         variable root
         exec make -C $root -n -B $target 2>@1
