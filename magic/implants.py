@@ -1,15 +1,6 @@
-# Write a cell's GDS with the template's pSD in place of the pSD that Magic derives.
-#
-# Magic grows pSD around each P+ diffusion, so its edges move from cell to cell and notch where
-# cells abut. The template fixes them: one band from well_y to the top edge over the full width,
-# with holes over NWell ties and islands over substrate ties, as the cell script records them.
-#
-# $PYTHON_EXE magic/implants.py IN.gds OUT.gds CELL ADD CUT
-#     ADD and CUT are rectangles x1,y1,x2,y2,... in um; either may be "" (no rectangle).
-# It needs a Python with KLayout's module (klayout.db): $PYTHON_EXE on this machine.
-#
-# It fails, and writes nothing, when the new pSD would change a diffusion's type: every Activ that
-# Magic's pSD covers must be covered by the new pSD, and every other Activ must lie outside it.
+# ------------------------------------------------------------------------
+# implants.py    template pSD in place of Magic's
+# ------------------------------------------------------------------------
 
 import sys
 
@@ -50,11 +41,17 @@ def main(source, target, name, add, cut):
     drawn = boxes(add, "add") - boxes(cut, "cut")
     if drawn.is_empty():
         raise ValueError("the new pSD is empty")
+
+    # No diffusion may change its type
     p_plus, n_plus = activ & derived, activ - derived
     if not (lost := p_plus - drawn).is_empty():
         raise ValueError(f"P+ Activ at {lost.bbox()} nm would lose its pSD")
     if not (gained := n_plus & drawn).is_empty():
         raise ValueError(f"N+ Activ at {gained.bbox()} nm would gain pSD")
+
+    # Replace the pSD throughout the hierarchy
+    # Magic grows pSD around each P+ diffusion, so its edges move from cell to cell and notch
+    # where cells abut. The template's band has the same edges in every cell.
     for each in [cell] + [layout.cell(index) for index in cell.called_cells()]:
         each.shapes(psd_index).clear()
     cell.shapes(psd_index).insert(drawn)

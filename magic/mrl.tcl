@@ -1,23 +1,26 @@
-# Drawing procedures that every cell script uses. Magic 8.3, batch, with the kit's magicrc.
-# Coordinates are in um, in the cell's own frame: x from 0 at the left edge, y from 0 on the VSS rail.
-# A cell script calls mrl::begin (mrl::begin_double for the double-height site), draws, and ends with
-# mrl::finish, which writes the .mag, GDS and LEF.
+# ------------------------------------------------------------------------
+# mrl.tcl    drawing procedures for the cell scripts
+# ------------------------------------------------------------------------
+
+# Coordinates are in um in the cell's own frame, with the origin at the left end of the VSS rail
+# centre line.
 
 set mrl_root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $mrl_root template mrl.tcl]
 
 namespace eval mrl {
-    variable root $::mrl_root
-    variable name ""
-    variable width 0
-    variable ports {}
+    variable root    $::mrl_root
+    variable name    ""
+    variable width   0
+    variable ports   {}
     variable psd_add {}
     variable psd_cut {}
-    # Gat.d, GatPoly to Activ: the step back of a wide Activ beside an L = 0.50 gate.
-    variable gat_d 0.07
+
+    # Gat.d, the step back of a wide Activ from an L = 0.50 gate
+    variable gat_d   0.07
 }
 
-# --- Plain shapes -------------------------------------------------------------------
+# -- Plain shapes ----------------------------------------------------------
 
 proc mrl::box_at {x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
@@ -28,8 +31,8 @@ proc mrl::rect {type x1 y1 x2 y2} {
     paint $type
 }
 
-# A Manhattan wire through the points {x y x y ...}, of the layer's least width unless given.
-# Each segment is extended by half the width at its ends, so that corners are filled.
+# Manhattan wire through {x y x y ...}
+# Each segment runs half the width past its end points, so that the corners are filled.
 proc mrl::wire {type points {w ""}} {
     if {$w eq ""} {
         set w [dict get {m1 0.16 m2 0.20 m3 0.20 poly 0.13} $type]
@@ -45,9 +48,9 @@ proc mrl::wire {type points {w ""}} {
     }
 }
 
-# --- Cell frame ------------------------------------------------------------------
+# -- Cell frame ------------------------------------------------------------
 
-# Start a cell of the given number of sites. class is the LEF class; ports are in the schematic's order.
+# Single-height cell, ports in schematic order
 proc mrl::begin {cell sites class order} {
     mrl::frame $cell $sites $class $order $mrl::t::site_h mrl_site
     mrl::rails
@@ -56,9 +59,8 @@ proc mrl::begin {cell sites class order} {
     mrl::psd_band
 }
 
-# Start a double-height cell on mrl_site_2: a row pair mirrored about the VDD rail, as one cell.
-# VSS on both edges and VDD in the middle, a VDDC band in each half, one NWell and one pSD band
-# across the middle. The cell is symmetric about the VDD rail, so it fits a row pair in either flip.
+# Double-height cell on mrl_site_2
+# The cell is symmetric about the VDD rail, so it fits a row pair in either flip.
 proc mrl::begin_double {cell sites class order} {
     mrl::frame $cell $sites $class $order $mrl::t::site2_h mrl_site_2
     mrl::rails_double
@@ -67,7 +69,7 @@ proc mrl::begin_double {cell sites class order} {
     mrl::psd_band_double
 }
 
-# The cell's frame: name, width, port order, fixed bounding box and LEF properties; an empty layout.
+# Empty frame and LEF properties
 proc mrl::frame {cell sites class order height site} {
     variable name $cell
     variable width [expr {$sites * $mrl::t::site_w}]
@@ -85,7 +87,7 @@ proc mrl::frame {cell sites class order height site} {
     property LEFsymmetry "X Y"
 }
 
-# VSS and VDD: Metal1, rail_w wide, centred on the bottom and top edges, the full width.
+# VSS and VDD rails
 proc mrl::rails {} {
     set top $mrl::t::site_h
     mrl::rail 0
@@ -94,8 +96,8 @@ proc mrl::rails {} {
     mrl::rail_pin VDD $top power
 }
 
-# VSS on the bottom and top edges, VDD on the middle line: the rails of a row pair mirrored about VDD.
-# The two VSS rails are one port; the row's neighbours join them.
+# Rails of a mirrored row pair
+# The two VSS rails are one port, joined through the row's neighbours.
 proc mrl::rails_double {} {
     set middle $mrl::t::site_h
     set top $mrl::t::site2_h
@@ -107,84 +109,86 @@ proc mrl::rails_double {} {
     mrl::rail_pin VSS $top ground
 }
 
-# One rail: Metal1, rail_w wide, centred on y, the full width.
+# Metal1 rail centred on y
 proc mrl::rail {y} {
     set h [expr {$mrl::t::rail_w / 2.0}]
     mrl::rect m1 0 [expr {$y - $h}] $mrl::width [expr {$y + $h}]
 }
 
-# The pin of the rail centred on y.
+# Rail pin at y
 proc mrl::rail_pin {name y use} {
     set h [expr {$mrl::t::rail_w / 2.0}]
     mrl::pin $name m1 0 [expr {$y - $h}] $mrl::width [expr {$y + $h}] inout $use
 }
 
-# VDDC: Metal2, vddc_w wide, centred on y = vddc_y, the full width.
+# VDDC band on Metal2
 proc mrl::vddc_band {{y ""}} {
     lassign [mrl::vddc_span $y] lo hi
     mrl::rect m2 0 $lo $mrl::width $hi
     mrl::pin VDDC m2 0 $lo $mrl::width $hi inout power
 }
 
-# The band of each half of a double-height cell, y = vddc_y and vddc2_y: one port VDDC.
+# VDDC bands of both halves, one port
 proc mrl::vddc_bands_double {} {
     mrl::vddc_band $mrl::t::vddc_y
     mrl::vddc_band $mrl::t::vddc2_y
 }
 
-# The {y1 y2} of the VDDC band centred on y (default vddc_y).
+# VDDC band edges {y1 y2}
 proc mrl::vddc_span {{y ""}} {
     if {$y eq ""} {set y $mrl::t::vddc_y}
     set h [expr {$mrl::t::vddc_w / 2.0}]
     return [list [expr {$y - $h}] [expr {$y + $h}]]
 }
 
-# NWell from well_y up, the full width, reaching nwell_over past the top edge.
+# NWell past the top edge
 proc mrl::nwell {} {
     mrl::rect nwell 0 $mrl::t::well_y $mrl::width [expr {$mrl::t::site_h + $mrl::t::nwell_over}]
 }
 
-# NWell of a double-height cell: from well_y to well2_y, the merged wells of a mirrored row pair.
+# NWell of a mirrored row pair
 proc mrl::nwell_double {} {
     mrl::rect nwell 0 $mrl::t::well_y $mrl::width $mrl::t::well2_y
 }
 
-# pSD from well_y to the top edge, the full width. Magic derives pSD from diffusion, so the
-# band is recorded here and written into the GDS by magic/implants.py (mrl::finish).
+# pSD band to the top edge
+# The band is only recorded here, because Magic derives pSD from diffusion. magic/implants.py
+# writes it into the GDS.
 proc mrl::psd_band {} {
     lappend mrl::psd_add [list 0 $mrl::t::well_y $mrl::width $mrl::t::site_h]
 }
 
-# pSD of a double-height cell: one band from well_y to well2_y, the merged bands of a mirrored pair.
+# pSD band of a mirrored row pair
 proc mrl::psd_band_double {} {
     lappend mrl::psd_add [list 0 $mrl::t::well_y $mrl::width $mrl::t::well2_y]
 }
 
-# A hole in the pSD band (an NWell tie) or an island of pSD (a substrate tie).
+# pSD hole over an NWell tie
 proc mrl::psd_hole {x1 y1 x2 y2} {
     lappend mrl::psd_cut [list $x1 $y1 $x2 $y2]
 }
 
+# pSD island over a substrate tie
 proc mrl::psd_island {x1 y1 x2 y2} {
     lappend mrl::psd_add [list $x1 $y1 $x2 $y2]
 }
 
-# --- Devices and contacts ------------------------------------------------------------
+# -- Devices and contacts --------------------------------------------------
 
-# Activ of one device row: type ndiff or pdiff, from x1 to x2, y1 to y2.
+# Device row Activ (ndiff, pdiff)
 proc mrl::diff {type x1 x2 y1 y2} {
     mrl::rect $type $x1 $y1 $x2 $y2
 }
 
-# A vertical GatPoly stripe of the gate length, centred on x.
+# Vertical gate centred on x
 proc mrl::gate {x y1 y2 {l ""}} {
     if {$l eq ""} {set l $mrl::t::gate_l}
     set h [expr {$l / 2.0}]
     mrl::rect poly [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
 }
 
-# A column of diffusion contacts centred on x from y1 to y2 (the cut area), with its Metal1.
-# type is ndc, pdc, nsc (NWell tie) or psc (substrate tie). Magic fills the area with cuts of Cnt.a at Cnt.b.
+# Contact column (ndc, pdc, nsc, psc) with Metal1
+# The area y1 to y2 is the cut area. Magic fills it with cuts of Cnt.a at Cnt.b.
 proc mrl::dcont {type x y1 y2} {
     set h [expr {$mrl::t::cont / 2.0}]
     set e $mrl::t::m1_end
@@ -192,8 +196,8 @@ proc mrl::dcont {type x y1 y2} {
     mrl::rect m1 [expr {$x - $h}] [expr {$y1 - $e}] [expr {$x + $h}] [expr {$y2 + $e}]
 }
 
-# A poly contact centred on (x, y): a GatPoly pad with Cnt.d around the cut, and Metal1 with
-# its end cap along the direction dir (h: the Metal1 runs horizontally, v: vertically).
+# Poly contact at (x, y)
+# The Metal1 takes its end caps along dir (h horizontal, v vertical).
 proc mrl::pcont {x y {dir h}} {
     set c [expr {$mrl::t::cont / 2.0}]
     set p [expr {$c + $mrl::t::poly_cont}]
@@ -207,11 +211,12 @@ proc mrl::pcont {x y {dir h}} {
     }
 }
 
-# A Via1 centred on (x, y), with its Metal1 and Metal2 pads. m1dir and m2dir say along which
-# axis each metal takes its end cap (V1.c1, Mn.c1); the other axis gets the plain enclosure.
+# Via1 at (x, y) with both pads
+# m1dir and m2dir give the axis of each pad's end cap (V1.c1, Mn.c1). The other axis takes the
+# plain enclosure.
 proc mrl::via1 {x y {m1dir h} {m2dir h}} {
     set v [expr {$mrl::t::via1 / 2.0}]
-    # Magic's via1 area holds the cut and a 5 nm border, which its GDS output leaves off.
+    # Draw the via1 area 5 nm larger on each side, because Magic's GDS output leaves that border off.
     set c [expr {$v + 0.005}]
     mrl::rect via1 [expr {$x - $c}] [expr {$y - $c}] [expr {$x + $c}] [expr {$y + $c}]
     foreach type {m1 m2} dir [list $m1dir $m2dir] \
@@ -226,56 +231,60 @@ proc mrl::via1 {x y {m1dir h} {m2dir h}} {
     }
 }
 
-# --- Numbers of the single-height rows ---------------------------------------------------
+# -- Latch row numbers -----------------------------------------------------
 
-# Set, in the caller, the numbers that every single-height latch derives from the template:
-#   n1 n2 p1 p2  device rows: NMOS W = 0.50 from the bottom of its window, PMOS W = 0.72 from the top
-#   w gl2        half a contact (0.08), half an L = 0.13 gate (0.065)
-#   pc ac pad    contact to gate centre (0.255), Activ end to contact centre (0.15), half a poly
-#                contact's pad (0.15)
-#   cap gat_d    Gat.c (0.18), Gat.d, GatPoly to Activ (0.07)
-#   gap          contact to contact across an island break (0.51)
-#   nd ns pd ps  contact areas {y1 y2}: drains keep clear of the rails; sources run to the Activ edge
-#                next to their rail
+# Single-height latch numbers, set in the caller
+#   n1 n2 p1 p2   device rows, NMOS W = 0.50 up from n_lo, PMOS W = 0.72 down from p_hi
+#   w             half a contact (0.08)
+#   gl2           half an L = 0.13 gate (0.065)
+#   pc            contact centre to gate centre (0.255)
+#   ac            Activ end to contact centre (0.15)
+#   pad           half a poly contact pad (0.15)
+#   cap           Gat.c (0.18)
+#   gat_d         Gat.d (0.07)
+#   gap           contact to contact across an island break (0.51)
+#   nd ns pd ps   contact areas {y1 y2} of drains and sources
+# Drain areas keep clear of the rails. Source areas run to the Activ edge beside their rail.
 proc mrl::row_numbers {} {
-    set n1 $mrl::t::n_lo
-    set n2 [expr {$n1 + 0.50}]
-    set p2 $mrl::t::p_hi
-    set p1 [expr {$p2 - 0.72}]
-    set w [expr {$mrl::t::cont / 2.0}]
-    set gl2 [expr {$mrl::t::gate_l / 2.0}]
-    set pc [expr {$mrl::t::cont_gate + $w + $gl2}]
-    set ac [expr {$mrl::t::act_cont + $w}]
-    set pad [expr {$w + $mrl::t::poly_cont}]
-    set cap $mrl::t::poly_end
+    set n1    $mrl::t::n_lo
+    set n2    [expr {$n1 + 0.50}]
+    set p2    $mrl::t::p_hi
+    set p1    [expr {$p2 - 0.72}]
+    set w     [expr {$mrl::t::cont / 2.0}]
+    set gl2   [expr {$mrl::t::gate_l / 2.0}]
+    set pc    [expr {$mrl::t::cont_gate + $w + $gl2}]
+    set ac    [expr {$mrl::t::act_cont + $w}]
+    set pad   [expr {$w + $mrl::t::poly_cont}]
+    set cap   $mrl::t::poly_end
     set gat_d $mrl::gat_d
-    set gap [expr {2 * $ac + $mrl::t::act_space}]
-    set nd [list $mrl::t::dc_lo [expr {$n2 - $mrl::t::act_cont}]]
-    set ns [list [expr {$n1 + $mrl::t::act_cont}] [expr {$n2 - $mrl::t::act_cont}]]
-    set pd [list [expr {$p1 + $mrl::t::act_cont}] $mrl::t::dc_hi]
-    set ps [list [expr {$p1 + $mrl::t::act_cont}] [expr {$p2 - $mrl::t::act_cont}]]
+    set gap   [expr {2 * $ac + $mrl::t::act_space}]
+    set nd    [list $mrl::t::dc_lo [expr {$n2 - $mrl::t::act_cont}]]
+    set ns    [list [expr {$n1 + $mrl::t::act_cont}] [expr {$n2 - $mrl::t::act_cont}]]
+    set pd    [list [expr {$p1 + $mrl::t::act_cont}] $mrl::t::dc_hi]
+    set ps    [list [expr {$p1 + $mrl::t::act_cont}] [expr {$p2 - $mrl::t::act_cont}]]
     foreach name {n1 n2 p1 p2 w gl2 pc ac pad cap gat_d gap nd ns pd ps} {
         uplevel 1 [list set $name [set $name]]
     }
 }
 
-# Set, in the caller, the contact pitches beside the VB-ST stage's L = 0.50 gates (M2 and M3):
-#   l_long  0.50
-#   pc_m3   contact to M3's gate centre, keeping Cnt.f (0.44)
-#   pc_m2   contact to M2's gate centre: the wide Activ steps back by Gat.d from the gate and the
-#           contact keeps Cnt.c in it (0.47)
+# VB-ST long-gate pitches (M2, M3), set in the caller
+#   l_long   gate length 0.50
+#   pc_m3    contact centre to M3 gate centre at Cnt.f (0.44)
+#   pc_m2    contact centre to M2 gate centre (0.47)
+# Beside M2 the wide Activ steps back from the gate by Gat.d, and the contact keeps Cnt.c in it.
 proc mrl::long_gate_numbers {} {
-    set w [expr {$mrl::t::cont / 2.0}]
+    set w      [expr {$mrl::t::cont / 2.0}]
     set l_long 0.50
-    set pc_m3 [expr {$mrl::t::cont_gate + $w + $l_long / 2.0}]
-    set pc_m2 [expr {$mrl::gat_d + $mrl::t::act_cont + $w + $l_long / 2.0}]
+    set pc_m3  [expr {$mrl::t::cont_gate + $w + $l_long / 2.0}]
+    set pc_m2  [expr {$mrl::gat_d + $mrl::t::act_cont + $w + $l_long / 2.0}]
     foreach name {l_long pc_m3 pc_m2} {
         uplevel 1 [list set $name [set $name]]
     }
 }
 
-# A source strap: the contacts of a source on Metal1 to its own row's rail (nmos 1: VSS, 0: VDD).
-# contacts is the {y1 y2} of the cut area.
+# -- Straps and latch columns ----------------------------------------------
+
+# Source strap to its rail (nmos 1 VSS, 0 VDD)
 proc mrl::strap {x nmos contacts} {
     lassign $contacts c1 c2
     mrl::dcont [expr {$nmos ? "ndc" : "pdc"}] $x $c1 $c2
@@ -287,7 +296,7 @@ proc mrl::strap {x nmos contacts} {
     }
 }
 
-# A drain strip: one net's contacts in both rows, at the cut areas nd and pd, joined on Metal1.
+# Drain strip across both rows
 proc mrl::strip {x nd pd} {
     mrl::dcont ndc $x {*}$nd
     mrl::dcont pdc $x {*}$pd
@@ -295,11 +304,11 @@ proc mrl::strip {x nd pd} {
     mrl::rect m1 [expr {$x - $w}] [lindex $nd 0] [expr {$x + $w}] [lindex $pd 1]
 }
 
-# GATEB of the latches' transmission gates, which share N1 at x_n1 and swap their gates between
-# the rows: TG2's NMOS gate (at g_b) rises from the row's bottom end to a poly contact at y_lo,
-# TG1's PMOS gate (at g_a) falls from the top end to one at y_hi, each contact shifted 0.14
-# towards the N1 column; Metal1 joins them with a step at y_step over the GATE jog. It returns the
-# x of the upper contact, where GATEB arrives from I0.
+# GATEB step of the transmission gates
+# TG1 and TG2 share N1 at x_n1 and swap their gates between the rows. TG2's NMOS gate (g_b) rises
+# from the bottom to a poly contact at y_lo, and TG1's PMOS gate (g_a) falls from the top to one at
+# y_hi. Each contact is shifted 0.14 towards the N1 column, and Metal1 joins them with a step at
+# y_step over the GATE jog. The result is the upper contact's x, where GATEB arrives from I0.
 proc mrl::gateb_step {x_n1 g_a g_b bottom top y_lo y_hi y_step} {
     set shift 0.14
     mrl::gate $g_b $bottom $y_lo
@@ -311,7 +320,7 @@ proc mrl::gateb_step {x_n1 g_a g_b bottom top y_lo y_hi y_step} {
     return [expr {$x_n1 - $shift}]
 }
 
-# mrl::gateb_step, with GATEB brought from I0's drain column at x_gb on Metal2 at y_gb.
+# GATEB step fed on Metal2 from I0's drain (x_gb, y_gb)
 proc mrl::gateb_cross {x_n1 g_a g_b bottom top y_lo y_hi y_step y_gb x_gb} {
     set x [mrl::gateb_step $x_n1 $g_a $g_b $bottom $top $y_lo $y_hi $y_step]
     mrl::via1 $x $y_gb v h
@@ -320,9 +329,9 @@ proc mrl::gateb_cross {x_n1 g_a g_b bottom top y_lo y_hi y_step y_gb x_gb} {
     return $x
 }
 
-# N1, the shared middle column of the latches' transmission gates, at x_n1: a contact in each row,
-# each with a Via1 onto Metal2 at y_lo and y_hi. The NMOS contact is one cut at dc_lo, so that its
-# Metal1 clears the GATEB poly contact above it by M1.b; pd is the PMOS row's cut area.
+# N1 column of the transmission gates
+# The NMOS contact is a single cut at dc_lo, so that its Metal1 clears the GATEB poly contact
+# above it by M1.b.
 proc mrl::n1_column {x_n1 pd y_lo y_hi} {
     set w [expr {$mrl::t::cont / 2.0}]
     set top [expr {$mrl::t::dc_lo + $mrl::t::cont}]
@@ -335,9 +344,9 @@ proc mrl::n1_column {x_n1 pd y_lo y_hi} {
     mrl::rect m1 [expr {$x_n1 - $w}] $y_hi [expr {$x_n1 + $w}] [lindex $pd 0]
 }
 
-# --- Pins and labels -------------------------------------------------------------------
+# -- Pins and labels -------------------------------------------------------
 
-# A port label over a rectangle of metal. Its index follows the schematic's port order.
+# Port label, indexed in schematic order
 proc mrl::pin {name type x1 y1 x2 y2 class use} {
     set index [lsearch -exact $mrl::ports $name]
     if {$index < 0} {
@@ -350,17 +359,17 @@ proc mrl::pin {name type x1 y1 x2 y2 class use} {
     port use $use
 }
 
-# A plain label on an inner net, so that benches can probe it under a layout fault.
+# Inner net label, probed by benches under a layout fault
 proc mrl::tag {name type x y} {
     mrl::box_at $x $y $x $y
     label $name c $type
 }
 
-# --- Output ---------------------------------------------------------------------------
+# -- Output ----------------------------------------------------------------
 
-# Write build/mag/CELL.mag, build/gds/CELL.gds (with the template's pSD) and build/lef/CELL.lef.
+# Write the .mag, GDS and LEF
 proc mrl::finish {} {
-    # MRL_BUILD moves the output for the project's tests; the flow leaves it unset.
+    # The tests set MRL_BUILD to write elsewhere. The flow leaves it unset.
     set build [file join $mrl::root build]
     if {[info exists ::env(MRL_BUILD)]} {
         set build $::env(MRL_BUILD)
@@ -368,23 +377,29 @@ proc mrl::finish {} {
     foreach dir {mag gds gds/magic lef} {
         file mkdir [file join $build $dir]
     }
+
     select top cell
     mrl::check_ports
     gds write [file join $build gds magic $mrl::name.gds]
     set lef [file join $build lef $mrl::name.lef]
     lef write $lef
-    mrl::stamp $lef "# Generated by Magic's 'lef write' from cells/$mrl::name/$mrl::name.tcl (make cells); do not edit."
-    # Magic names a cell saved under a path after that path, so save from its folder.
+    set rule "# [string repeat - 72]"
+    set note "Generated by Magic's 'lef write' from cells/$mrl::name/$mrl::name.tcl (make cells)."
+    mrl::stamp $lef [join [list $rule "# $mrl::name.lef    cell abstract for place and route" $rule \
+        "# $note Do not edit."] \n]
+
+    # Save from the mag folder, because Magic names a cell saved under a path after that path.
     set here [pwd]
     cd [file join $build mag]
     save $mrl::name
     cd $here
+
     exec [mrl::python] [file join $mrl::root magic implants.py] \
         [file join $build gds magic $mrl::name.gds] [file join $build gds $mrl::name.gds] $mrl::name \
         [join [concat {*}$mrl::psd_add] ,] [join [concat {*}$mrl::psd_cut] ,]
 }
 
-# Every port of the schematic has its label, with the schematic's index.
+# Every port labelled at its index
 proc mrl::check_ports {} {
     set index 0
     foreach port $mrl::ports {
@@ -395,7 +410,7 @@ proc mrl::check_ports {} {
     }
 }
 
-# Put a line at the head of a written file: the generator's name.
+# Header lines of a written file
 proc mrl::stamp {path line} {
     set in [open $path r]
     set text [read $in]
@@ -405,7 +420,7 @@ proc mrl::stamp {path line} {
     close $out
 }
 
-# The Python that has KLayout's module: $PYTHON_EXE where the machine sets it, else python3.
+# Python with KLayout's module
 proc mrl::python {} {
     if {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne ""} {
         return $::env(PYTHON_EXE)
