@@ -1,22 +1,19 @@
-# The template rule check: recomputes each clearance that template/README.md derives from the
-# numbers in template/mrl.tcl and holds it against the kit's rule values.
-#
-#   tclsh template/check.tcl ?RULES.json?
-#
-# RULES.json defaults to the kit's KLayout rule values,
-# $PDK_ROOT/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json.
-# It prints one line a check and exits 1 on a violation, 2 when the rules cannot be read.
+# ------------------------------------------------------------------------
+# check.tcl    template clearances against the kit's rules
+# ------------------------------------------------------------------------
+
 package require Tcl 8.6
 package require json
 
-# At the global level: mrl.tcl names its namespace relative to the caller's.
+# Source at the global level, because mrl.tcl names its namespace relative to the caller's.
 namespace eval :: [list source [file join [file dirname [file normalize [info script]]] mrl.tcl]]
 
+# -- Checks ----------------------------------------------------------------
+
 namespace eval mrl::check {
-    # One check a row: tag, the kit's rule, kind, measured value, required value, what is measured.
-    # kind: min (measured >= required), max (measured <= required), eq (measured == required).
-    # Measured values are expressions over the numbers in mrl::t; $R(name) is the kit's rule value
-    # under its key in the rules file (M1_b for M1.b).
+    # Template clearances
+    # A row holds the tag, rule, kind (min, max or eq), measured and required expressions, and
+    # what is measured. The expressions read the numbers in mrl::t and the rule values as $R(M1_b).
     variable table {
         {m1-pitch M1.b min
             {$m1_pitch - $via1 / 2 - $via1_m1_end - $m1_w / 2} {$R(M1_b)}
@@ -122,9 +119,9 @@ namespace eval mrl::check {
             "VDD rail to the Metal1 (M1.c1 end cap) of a source contact above it"}
     }
 
-    # The kit's numbers that the drawing procedures use, each against the rule it copies.
-    # via1_m2_end (Mn.c1, 0.05) is not here: the kit's rules file has no key for it.
-    # A lambda keeps the loop's variables out of the namespace (and out of the global one).
+    # Kit numbers against their rules
+    # via1_m2_end (Mn.c1, 0.05) is left out, because the kit's rules file has no key for it. The
+    # lambda keeps the loop variables out of this namespace and the global one.
     lappend table {*}[apply {{rows} {
         lmap {name rule kind what} $rows {
             list kit-$name $rule $kind "\$$name" "\$R([string map {. _} $rule])" $what
@@ -152,11 +149,13 @@ namespace eval mrl::check {
         psd_ptap    pSD.c1 min "pSD enclosure of a substrate tie's P+Activ"
     }]
 
-    # Clearances are compared to a tolerance well under the kit's 5 nm grid.
+    # Tolerance, well under the 5 nm grid
     variable tolerance 1e-6
 }
 
-# The rule keys that the checks read, in table order, each once.
+# -- Evaluation ------------------------------------------------------------
+
+# Rule keys read, in table order
 proc mrl::check::rule_keys {} {
     set keys {}
     foreach row $mrl::check::table {
@@ -171,7 +170,7 @@ proc mrl::check::rule_keys {} {
     return $keys
 }
 
-# The value of an expression over the template's numbers (mrl::t) and the rules dict (as R).
+# Expression over mrl::t and the rules
 proc mrl::check::value {expression rules} {
     foreach qualified [info vars ::mrl::t::*] {
         namespace upvar ::mrl::t [namespace tail $qualified] [namespace tail $qualified]
@@ -180,7 +179,7 @@ proc mrl::check::value {expression rules} {
     return [expr $expression]
 }
 
-# Every check as a list {tag rule ok measured required line}.
+# Results as {tag rule ok measured required line}
 proc mrl::check::results {rules} {
     set results {}
     foreach row $mrl::check::table {
@@ -199,7 +198,7 @@ proc mrl::check::results {rules} {
     return $results
 }
 
-# The violations of the template against the rules dict (rule key -> value), one line each.
+# Violations, one line each
 proc mrl::check_template {rules} {
     set violations {}
     foreach result [mrl::check::results $rules] {
@@ -210,8 +209,7 @@ proc mrl::check_template {rules} {
     return $violations
 }
 
-# The kit's rules file: its drc_rules as a dict. Fails on a missing file, text that is not JSON,
-# or a rule that the checks read and the file lacks or holds as no number.
+# drc_rules of a rules file
 proc mrl::read_rules {path} {
     if {![file isfile $path]} {
         error "no rules file $path"
@@ -219,7 +217,7 @@ proc mrl::read_rules {path} {
     set channel [open $path r]
     set text [read $channel]
     close $channel
-    # json2dict stops at the first complete value; validate rejects text after it.
+    # Validate as well, because json2dict stops at the first complete value and ignores the rest.
     if {[catch {json::json2dict $text} data] || ![json::validate $text]} {
         error "$path is not valid JSON"
     }
@@ -237,7 +235,8 @@ proc mrl::read_rules {path} {
     return $rules
 }
 
-# tclsh template/check.tcl ?RULES.json?
+# -- Command line ----------------------------------------------------------
+
 proc mrl::check::main {argv} {
     if {[llength $argv] > 1} {
         puts stderr "usage: tclsh template/check.tcl ?RULES.json?"

@@ -1,4 +1,6 @@
-# The mosretainlatch site: one Metal2 track wide, eight Metal1 tracks high (template/README.md).
+# ------------------------------------------------------------------------
+# mrl_site.lef    single-height site of the template
+# ------------------------------------------------------------------------
 VERSION 5.7 ;
 SITE mrl_site
   CLASS CORE ;

@@ -1,5 +1,6 @@
-# The mosretainlatch double-height site: one Metal2 track wide, a row pair mirrored about the VDD
-# rail high (template/README.md, "Double-height site"). Its cells are symmetric about the VDD rail.
+# ------------------------------------------------------------------------
+# mrl_site_2.lef    double-height site of the template
+# ------------------------------------------------------------------------
 VERSION 5.7 ;
 SITE mrl_site_2
   CLASS CORE ;
