@@ -1,6 +1,10 @@
-# magic/implants.py: the template's pSD replaces Magic's, and no diffusion changes its type.
+# ------------------------------------------------------------------------
+# implants.test    tests of the pSD replacement
+# ------------------------------------------------------------------------
+
 package require tcltest 2.5
-# At the global level: magic/mrl.tcl defines mrl::python, the Python that the flow runs implants.py on.
+
+# mrl::python, the Python that the flow runs implants.py on
 source [file join $::mrl_root magic mrl.tcl]
 
 namespace eval implants_test {
@@ -10,7 +14,7 @@ namespace eval implants_test {
     variable python [mrl::python]
     exec $python [file join $root tests cases implants make_case.py] $case
 
-    # Run implants.py; return {0 psd-boxes} or {1 message}.
+    # Run implants.py, giving {0 psd-boxes} or {1 message}
     proc run {add cut {source ""} {cell tcase}} {
         variable root
         variable dir
@@ -27,6 +31,7 @@ namespace eval implants_test {
         }
         return [list 0 [exec $python [file join $root tests cases implants psd_of.py] $out $cell]]
     }
+
     proc fails {result pattern} {
         expr {[lindex $result 0] == 1 && [string match $pattern [lindex $result 1]]}
     }

@@ -1,12 +1,14 @@
-# magic/mrl.tcl and magic/run.tcl: a cell script fails unless every port of its schematic has its
-# label at the schematic's index, and a pin that is no port fails when drawn.
+# ------------------------------------------------------------------------
+# magic.test    port label checks of the cell build
+# ------------------------------------------------------------------------
+
 package require tcltest 2.5
 
 namespace eval magic_test {
     variable root $::mrl_root
     variable dir [tcltest::makeDirectory magic_test]
 
-    # Build one test cell script; return {0 ""} or {1 message}.
+    # Build one case, giving {0 ""} or {1 message}
     proc build {name} {
         variable root
         variable dir
@@ -14,7 +16,7 @@ namespace eval magic_test {
         set script [file join $root tests cases magic $name.tcl]
         if {[catch {exec env MRL_BUILD=$dir magic -dnull -noconsole -rcfile $rc \
                         [file join $root magic run.tcl] $name $script 2>@1} message]} {
-            # Magic prints its banner first; the script's error is the line that names it.
+            # Pick the script's error by its prefix, because Magic prints its own banner first.
             return [list 1 [lsearch -inline -glob [split $message \n] "magic: *"]]
         }
         return [list 0 ""]

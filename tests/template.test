@@ -1,7 +1,7 @@
-# Tests of the template rule check (template/check.tcl).
-# Each check holds at its exact limit and reports a violation 0.005 um past it. The rules come from
-# tests/cases/rules.json, the rule keys that the check reads with the kit's values; template-3 holds
-# them against the kit's own file.
+# ------------------------------------------------------------------------
+# template.test    tests of the template rule check
+# ------------------------------------------------------------------------
+
 package require tcltest 2.5
 
 source [file join $::mrl_root template check.tcl]
@@ -11,7 +11,7 @@ namespace eval mrl::test {
     variable number 0
 }
 
-# Source at the global level: mrl.tcl names its namespace relative to the caller's.
+# Source at the global level, because mrl.tcl names its namespace relative to the caller's.
 proc mrl::test::restore {} {
     uplevel #0 [list source [file join $::mrl_root template mrl.tcl]]
 }
@@ -20,7 +20,7 @@ proc mrl::test::rules {} {
     return [mrl::read_rules [file join $mrl::test::cases rules.json]]
 }
 
-# The violations that the check named tag reports, with rule values changed by the dict changes.
+# Violations of one check under changed rules
 proc mrl::test::violations {tag {changes {}}} {
     set rules [dict merge [mrl::test::rules] $changes]
     return [lsearch -all -inline -glob [mrl::check_template $rules] "* $tag: *"]
@@ -30,7 +30,7 @@ proc mrl::test::next {} {
     return template-[incr mrl::test::number]
 }
 
-# --- Reading the rules --------------------------------------------------------------------
+# -- Reading the rules -----------------------------------------------------
 
 tcltest::test [mrl::test::next] {a missing rules file fails} -body {
     mrl::read_rules [file join $mrl::test::cases no-such-rules.json]
@@ -57,8 +57,9 @@ tcltest::test [mrl::test::next] {a rules file without one rule key fails} -body 
     mrl::read_rules [file join $mrl::test::cases rules-no-M1_b.json]
 } -returnCodes error -match glob -result {*rules-no-M1_b.json has no rule M1_b (M1.b)}
 
-# --- Each check at its limit and 0.005 um past it -------------------------------------------
-# tag, template number, value at the limit, value past it.
+# -- Each check at its limit and past it -----------------------------------
+
+# Tag, number, limit value, past value
 set mrl::test::limits {
     m1-pitch        m1_pitch    0.405 0.400
     track-vss       m1_offset   0.10  0.095
@@ -128,7 +129,7 @@ foreach {tag name limit past} $mrl::test::limits {
 }
 unset tag name limit past
 
-# Every check in the table has its cases above.
+# Cases for every check
 tcltest::test [mrl::test::next] {every check has a case at its limit} -body {
     set cased {}
     foreach {tag - - -} $mrl::test::limits {
@@ -143,7 +144,7 @@ tcltest::test [mrl::test::next] {every check has a case at its limit} -body {
     list [llength $mrl::check::table] $missing
 } -result {53 {}}
 
-# --- Where the rule applies depends on a width -------------------------------------------------
+# -- Rules that depend on a width ------------------------------------------
 
 tcltest::test [mrl::test::next] {track-vss holds at M1.e = 0.33 (the 0.44 um rail is wider than M1.e's 0.30)} \
     -setup mrl::test::restore -body {
@@ -174,7 +175,7 @@ tcltest::test [mrl::test::next] {band-m2 takes Mn.e for a band wider than 0.39 u
     join [mrl::test::violations band-m2] \n
 } -cleanup mrl::test::restore -match glob -result {Mn.b band-m2: 0.235 um, needs >= 0.240 um *}
 
-# --- Design review R-8 -------------------------------------------------------------------------
+# -- Via1 under VDDC -------------------------------------------------------
 
 tcltest::test [mrl::test::next] {R-8: a Via1 under VDDC at y = 2.94 leaves its Metal1 pad 0.055 um from the VDD rail} \
     -setup mrl::test::restore -body {
@@ -190,7 +191,7 @@ tcltest::test [mrl::test::next] {R-8: at y = 2.73 the pad clears the VDD rail by
     }
 } -cleanup mrl::test::restore -result {1 0.265}
 
-# --- The script ----------------------------------------------------------------------------------
+# -- Command line ----------------------------------------------------------
 
 tcltest::test [mrl::test::next] {check.tcl exits 2 on a missing rules file} -body {
     catch {exec [info nameofexecutable] [file join $::mrl_root template check.tcl] \

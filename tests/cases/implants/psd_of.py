@@ -1,5 +1,7 @@
-# Prints the merged pSD (14/0) of a cell as 'x1,y1,x2,y2' boxes in nm, one a line.
-#   $PYTHON_EXE tests/cases/implants/psd_of.py IN.gds CELL
+# ------------------------------------------------------------------------
+# psd_of.py    prints a cell's merged pSD polygons in nm
+# ------------------------------------------------------------------------
+
 import sys
 
 import klayout.db as db
