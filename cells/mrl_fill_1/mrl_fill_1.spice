@@ -1,3 +1,6 @@
-* mrl_fill_1: filler. Rails, the VDDC band and the wells only; no device.
+* ------------------------------------------------------------------------
+* mrl_fill_1.spice    Filler schematic, no devices
+* ------------------------------------------------------------------------
+
 .subckt mrl_fill_1 VDD VSS VDDC
 .ends mrl_fill_1

@@ -1,3 +1,6 @@
-* mrl_tap_1: well tap. Ties the NWell to VDDC and the substrate to VSS; no transistor.
+* ------------------------------------------------------------------------
+* mrl_tap_1.spice    Well tap schematic, no devices
+* ------------------------------------------------------------------------
+
 .subckt mrl_tap_1 VDD VSS VDDC
 .ends mrl_tap_1
