@@ -1,12 +1,13 @@
-# mrl_tap_1: ties the NWell to VDDC and the substrate to VSS. Three sites.
-# The NWell tie sits in a notch of the pSD band; the substrate tie has a pSD island of its own.
+# ------------------------------------------------------------------------
+# mrl_tap_1.tcl    Well tap layout
+# ------------------------------------------------------------------------
 source [file join [file dirname [info script]] .. .. magic mrl.tcl]
 
 mrl::begin mrl_tap_1 3 "CORE WELLTAP" {VDD VSS VDDC}
-set x [expr {1.5 * $mrl::t::site_w}]
+set x    [expr {1.5 * $mrl::t::site_w}]
 set half [expr {$mrl::t::cont / 2.0 + $mrl::t::act_cont}]
 
-# Substrate tie: P+ Activ from 0.30 to 1.00, its contacts on Metal1 down to the VSS rail.
+# Substrate tie to VSS
 set y1 0.30
 set y2 1.00
 mrl::rect psd [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
@@ -15,7 +16,8 @@ mrl::rect m1 [expr {$x - $mrl::t::cont / 2.0}] 0 [expr {$x + $mrl::t::cont / 2.0
 set s $mrl::t::psd_ptap
 mrl::psd_island [expr {$x - $half - $s}] [expr {$y1 - $s}] [expr {$x + $half + $s}] [expr {$y2 + $s}]
 
-# NWell tie: N+ Activ from NW.e above the well's edge to 2.95, on Metal1 up to a Via1 on VDDC.
+# NWell tie to VDDC
+# The N+ Activ starts NW.e (0.24) inside the well edge.
 set y1 [expr {$mrl::t::well_y + 0.24}]
 set y2 2.95
 mrl::rect nsd [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
