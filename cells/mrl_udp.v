@@ -1,11 +1,13 @@
-// The project's own Verilog primitives, which the cells' models include (cells/CELL/CELL.v:
-// `include "../mrl_udp.v"). A simulator finds it with the cell's folder on its include path, as
-// signoff's logic check gives iverilog (-I cells/CELL). The guard lets several models be read together.
+// ------------------------------------------------------------------------
+// mrl_udp.v    Latch primitive shared by the cell models
+// ------------------------------------------------------------------------
+
+// Guard, so that several models can be read in one run.
 `ifdef _udp_def_mrl_latch_
 `else
 `define _udp_def_mrl_latch_
-// q follows d while en = 1, holds while en = 0; an x on en keeps q only where d equals it.
-// A change of the notifier v makes q unknown.
+
+// An x on en keeps q only where d already equals it. Any change of the notifier v makes q unknown.
 primitive mrl_latch (q, v, en, d);
     output q;
     reg q;

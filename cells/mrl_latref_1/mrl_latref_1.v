@@ -1,9 +1,10 @@
-// mrl_latref_1: the reference latch (the paper's section 2.1), as a Verilog model in the kit's style.
-// A positive-level D latch: Q follows D while GATE = 1 and holds while GATE = 0. The function is the
-// project's own UDP mrl_latch (cells/mrl_udp.v); no delay is written here: specify blocks come from the
-// Liberty tables (design review R-13). Power pins are not modelled, as in the kit's models.
+// ------------------------------------------------------------------------
+// mrl_latref_1.v    Reference latch, Verilog model
+// ------------------------------------------------------------------------
 `timescale 1ns/10ps
 
+// Put the cell's folder on the include path (-I cells/mrl_latref_1), because iverilog resolves
+// the include against it and not against this file.
 `include "../mrl_udp.v"
 
 `celldefine

@@ -1,11 +1,10 @@
-// mrl_rlatvbst_1: the VB-ST retention latch, as a Verilog model in the kit's style.
-// Q follows D while GATE = 1 and SLEEP_B = 1, and holds otherwise: SLEEP_B = 0 keeps the state whatever
-// GATE does. The enable is GATE & SLEEP_B, as the cell's NAND and inverter on VDDC make it. The function
-// is the project's own UDP mrl_latch (cells/mrl_udp.v); no delay is written here: specify blocks come from
-// the Liberty tables (design review R-13). Power pins are not modelled, as in the kit's models, so VDD
-// going off is not modelled either.
+// ------------------------------------------------------------------------
+// mrl_rlatvbst_1.v    VB-ST retention latch, Verilog model
+// ------------------------------------------------------------------------
 `timescale 1ns/10ps
 
+// Put the cell's folder on the include path (-I cells/mrl_rlatvbst_1), because iverilog resolves
+// the include against it and not against this file.
 `include "../mrl_udp.v"
 
 `celldefine
@@ -15,6 +14,8 @@ module mrl_rlatvbst_1 (Q, D, GATE, SLEEP_B);
     reg notifier;
     wire en, iq;
 
+    // SLEEP_B = 0 holds the state whatever GATE does. VDD going off is not modelled, because the
+    // model has no power pins.
     and (en, GATE, SLEEP_B);
     mrl_latch (iq, notifier, en, D);
     buf (Q, iq);
