@@ -1,169 +1,67 @@
 # mrl_rlatvbst_1
 
-The VB-ST retention latch of the mosretainlatch library: the VB-ST latch `mrl_latvbst_1` with its keeper on
-the always-on supply VDDC, so that it keeps its state while a header switch (`mrl_hdrsw_1`) turns VDD off.
-A positive-level D latch with a sleep input: transparent while GATE = 1 and SLEEP_B = 1. Twenty sites,
-21 transistors. Pins D, GATE, SLEEP_B, Q, VDD, VSS, VDDC.
+The cell is the VB-ST retention latch of the mosretainlatch library. It is the VB-ST latch `mrl_latvbst_1` with
+its keeper on the always-on supply VDDC, so that it keeps its state while a header switch (`mrl_hdrsw_1`) turns
+VDD off. It is a positive-level D latch with a sleep input, with 21 transistors in twenty sites.
 
-## Function
+## 1. Function
+
+The latch is transparent while GATE = 1 and SLEEP_B = 1, as the following table shows.
 
 | SLEEP_B | GATE | D | Q |
 |---|---|---|---|
 | 1 | 1 | 0 | 0 |
 | 1 | 1 | 1 | 1 |
 | 1 | 0 | x | Q before the latch closed |
-| 0 | x | x | the kept state; Q valid while VDD is on |
+| 0 | x | x | the kept state, Q valid while VDD is on |
 
-- On VDDC, the keeper: the enable EN = GATE & SLEEP_B (a NAND2 and an inverter), the VB-ST stage I1, the
-  feedback inverter I3 and TG2.
-- On VDD: the output inverter I2. TG1, from D to N1, has no supply.
-- TG1 and TG2 are driven by EN and ENB, not by GATE. SLEEP_B = 0 closes TG1 and holds the loop
-  N1 -> I1 -> NQ -> I3 -> N2 -> TG2 -> N1 whatever GATE and D do, also while VDD is off and they float: the NAND's
-  NMOS stack is cut by SLEEP_B, so a floating GATE draws no current through it.
-- MPC, a PMOS from VDDC to M2's drain PU, gate N1, body VDDC, cuts the VB-ST stage's static path while NQ is low
-  and conducts when NQ must rise (second review of the plan, case 3).
+The frame is that of `mrl_latvbst_1`, with the transmission gates driven by the enable EN = GATE & SLEEP_B and
+its complement ENB instead of GATE. While EN = 1, TG1 passes D to N1. While EN = 0, TG2 closes the loop
+N1 -> I1 -> NQ -> I3 -> N2 -> TG2 -> N1. I2 drives Q from NQ.
 
-## Sequence and its rules
+The devices are split between the two supplies as the following table shows.
 
-The sequence of the plan's section 2, as the retention bench (benches/retention.sp) runs it:
+| supply | blocks |
+|---|---|
+| VDDC | the enable (a NAND2 and an inverter), the VB-ST stage I1, the feedback inverter I3 and TG2 |
+| VDD | the output inverter I2 |
+| none | TG1, from D to N1 |
+
+SLEEP_B = 0 closes TG1 and holds the loop whatever GATE and D do, also while VDD is off and they float. The
+NAND's NMOS stack is cut by SLEEP_B, so a floating GATE draws no current through it.
+
+MPC is a PMOS from VDDC to M2's drain PU, with its gate on N1 and its body on VDDC. It feeds M2 only while N1 is
+low. MPC thus cuts the VB-ST stage's static path while NQ is low and conducts when NQ must rise (the second
+review of the plan, case 3).
+
+### 1.1 Sequence and its rules
+
+The sequence is that of "mosretainlatch: architecture", section 2. The following table gives its steps as the
+retention bench (benches/retention.sp) runs them.
 
 | step | time in the bench (ns) | rule |
 |---|---|---|
-| GATE falls | 2 | the latch closes on D; GATE stays 0 until after SLEEP_B rises |
-| SLEEP_B falls | 5 | GATE must be 0 already: SLEEP_B falling with GATE = 1 closes the latch on D as GATE's fall would |
-| SLEEP rises | 7 | only after SLEEP_B has fallen: the header turns VDD off |
-| VDD off | 9 to 1009 | any length; D and GATE may float; the bench pulls VDD below 50 mV for the whole time |
-| SLEEP falls | 1010 | the header turns VDD on: 95% of VDDC in 0.42 ns at tt and 0.64 ns at ss with 1 pF on VDD (header bench) |
-| SLEEP_B rises | 1030 | only once VDD is back; GATE still 0 |
-| GATE may rise | after 1030 | GATE = 1 at SLEEP_B's rise writes D over the kept state |
-| Q read | 1040 | Q is valid once VDD is back |
+| GATE falls | 2 | The latch closes on D. GATE stays 0 until after SLEEP_B rises. |
+| SLEEP_B falls | 5 | GATE must be 0 already. SLEEP_B falling with GATE = 1 closes the latch on D as GATE's fall would. |
+| SLEEP rises | 7 | Only after SLEEP_B has fallen. The header turns VDD off. |
+| VDD off | 9 to 1009 | Any length. D and GATE may float. The bench pulls VDD below 50 mV for the whole time. |
+| SLEEP falls | 1010 | The header turns VDD on, to 95% of VDDC in 0.42 ns at tt and 0.64 ns at ss with 1 pF on VDD (header bench). |
+| SLEEP_B rises | 1030 | Only once VDD is back. GATE is still 0. |
+| GATE may rise | after 1030 | GATE = 1 at SLEEP_B's rise writes D over the kept state. |
+| Q read | 1040 | Q is valid once VDD is back. |
 
 The bench's intervals (2 to 20 ns) are the margins it was run with, not measured least values.
 
-The rules, for a datasheet:
-- GATE = 0 before SLEEP_B falls, and until after SLEEP_B rises.
-- SLEEP rises only after SLEEP_B has fallen; SLEEP_B rises only after VDD is back at 95% of VDDC.
-- While SLEEP_B = 0, D and GATE are free: driven, floating, or at 0 V with VDD.
-- GATE = 1 at the rise of SLEEP_B opens the latch: the kept state is overwritten by D.
+The rules for the user of the cell are these.
 
-## Where each connection comes from
+- GATE must be 0 before SLEEP_B falls and must stay 0 until after SLEEP_B rises.
+- SLEEP must rise only after SLEEP_B has fallen. SLEEP_B must rise only after VDD is back at 95% of VDDC.
+- While SLEEP_B = 0, D and GATE are free. They can be driven, floating, or at 0 V with VDD.
+- GATE = 1 at the rise of SLEEP_B opens the latch, and D overwrites the kept state.
 
-| connection | source | text |
-|---|---|---|
-| the keeper on VDDC: VB-ST stage, I3, TG2 and the enable | plan, 2 | "Keeper on VDDC: the VB-ST stage, I3 and TG2, and the enable logic EN = GATE & SLEEP_B (NAND plus inverter on VDDC). TG1 and TG2 are driven by EN, not by GATE." |
-| TG1's D path and I2 on VDD | plan, 2 | "On VDD: the D path into TG1 and the output inverter I2." |
-| SLEEP_B = 0 holds whatever GATE and D do | plan, 2 | "SLEEP_B = 0 holds the state and closes TG1 whatever GATE and D do, also while VDD is off and they float." |
-| MPC from VDDC to M2's drain, gate N1 | second review of the plan, case 3 | "one way is a PMOS between VDDC and M2's drain, gate N1, body VDDC" |
-| the VB-ST stage and the frame | `mrl_latvbst_1` | as there, with M3's other plate on NQ |
+## 2. Pins
 
-## Devices
-
-| name | function | W (um) | L (um) | supply |
-|---|---|---|---|---|
-| XMNA, XMNB | NAND, series NMOS, gates GATE and SLEEP_B, ENB to VSS | 0.50 | 0.13 | - |
-| XMPA, XMPB | NAND, parallel PMOS, gates GATE and SLEEP_B | 0.72 | 0.13 | VDDC |
-| XMN0, XMP0 | I0, EN = not ENB | 0.50, 0.72 | 0.13 | VDDC |
-| XMN1, XMP1 | TG1, D to N1, gates EN and ENB | 0.50, 0.72 | 0.13 | - |
-| XMN2, XMP2 | TG2, N2 to N1, gates ENB and EN | 0.50, 0.72 | 0.13 | - |
-| XM1 | I1, VDDC to X, gate VDDC | 0.50 | 0.13 | VDDC |
-| XMPC | I1, VDDC to PU, gate N1 | 0.72 | 0.13 | VDDC |
-| XM2 | I1, PU to NQ, gate X | 0.15 | 0.50 | through MPC |
-| XM3 | I1, MOS capacitor: gate X, source and drain NQ | 0.50 | 0.50 | - |
-| XM4, XM5 | I1, NQ to Y and Y to VSS, gates N1 | 0.50 | 0.13 | - |
-| XM6 | I1, VDDC to Y, gate NQ | 0.30 | 0.13 | VDDC |
-| XMN4, XMP4 | I3, NQ to N2 (feedback) | 0.50, 0.72 | 0.13 | VDDC |
-| XMN5, XMP5 | I2, NQ to Q (output) | 0.50, 0.72 | 0.13 | VDD |
-
-All NMOS are `sg13_lv_nmos` with their bodies on VSS, all PMOS `sg13_lv_pmos` with their bodies on VDDC, one
-finger each. I1's NMOS take the sizes of `mrl_latvbst_1`, so the stage is the one studied there; MPC takes the
-frame's PMOS width.
-
-## The keeper's current, with and without MPC
-
-`tclsh study/run.tcl ret mrl_rlatvbst_1` (decks study/ret/cut.sp and rise.sp; not a signoff bench) runs two
-variants of the extracted netlist, written by study/ret/prepare.tcl: `cut`, as drawn, and `nocut`, with M2's
-drain moved from PU to VDDC (the stage of `mrl_latvbst_1`). Retained: SLEEP_B = 0, GATE = 0, D = 0, each state a
-DC operating point found with VDD on and then followed as VDD is swept to 0 V. NQ's rise: transparent, from the
-DC state with D = 1, D falls in 50 ps, 5 fF on Q.
-
-| figure | cut, tt | nocut, tt | cut, ss | nocut, ss |
-|---|---|---|---|---|
-| VDDC current retained, stored 1, NQ low (nA) | 0.256 | 19,770 | 1.207 | 11,357 |
-| VDDC current retained, stored 0, NQ high (nA) | 0.730 | 0.730 | 1.342 | 1.342 |
-| D falling to NQ rising (ps) | 280.1 | 347.7 | 443.2 | 541.2 |
-| D falling to Q falling (ps) | 460.1 | 576.3 | 753.7 | 931.1 |
-| X's rise as NQ rises (mV) | 952 | 818 | 843 | 720 |
-
-- MPC takes the stored-1 current from 19,770 nA to 0.256 nA at tt, under the row retention_current's 1,000 nA.
-- It does not slow NQ's rise: NQ rises 19% sooner with it at tt, and X rises higher. Why was not simulated
-  apart.
-- The nocut figures repeat those of `mrl_latvbst_1` (hold bench, 19,770 nA at tt), a second simulation of the
-  same stage in another cell.
-
-X rises above VDDC: to 1.926 V at tt and 1.788 V at ss in rise.sp. As in `mrl_latvbst_1`, NQ and PU sit under X
-then, and signoff does not check voltages across devices.
-
-## Figures
-
-All on the netlist of `signoff extract signoff/mosretainlatch.toml mrl_rlatvbst_1` (Magic, wiring capacitance,
-no resistance), with the kit's models, ngspice 45, one thread.
-
-Retention, the retention bench (`signoff sim signoff/mosretainlatch.toml retention`, and `signoff run`), for
-kept 1 and kept 0, each case on its own header (`mrl_hdrsw_1`) and VDD domain of 10 fF:
-
-| figure | tt | ss | row |
-|---|---|---|---|
-| kept | 1 | 1 | retention_kept, at least 1 |
-| kept_gate_float (GATE floating, pulled to VDDC, while VDD is off) | 1 | 1 | - |
-| overwritten (GATE = 1 at SLEEP_B's rise takes D) | 1 | 1 | - |
-| highest VDD while off, 20 to 1009 ns (mV) | 0.011 | 0.021 | - |
-| vddc_na_1, kept 1 (nA) | 0.286 | 1.230 | - |
-| vddc_na_0, kept 0 (nA) | 2.421 | 2.085 | - |
-| vddc_na, the greater (nA) | 2.421 | 2.085 | retention_current, at most 1,000, at tt |
-
-- The bench reads the VDDC current as its mean from 900 to 1000 ns, 0.9 us into the sleep. With 0 kept, NQ is
-  then still rising, so the bench reads more than the DC state: 2.421 nA against the study's 0.730 nA at tt. A
-  scratch transient of the schematic at tt, from the kept-0 state with VDD at 0 V, had NQ at 0.84 V after 1 us
-  and 1.07 V after 1 ms.
-- tests/retention.test runs the bench on a copy whose keeper is wired to VDD (tests/cases/retention/
-  keeper_on_vdd.patch, on the schematic): kept = 0, with VDD below 50 mV throughout. On copies whose bench
-  switch holds VDD at 60 mV and at 40 mV, both values read back and the bench gives kept = 0 and kept = 1: the
-  50 mV rule alone decides. A run that ends before the read-backs gives no kept figure, and fails.
-  tests/benches.test runs it on behavioural stand-ins: a header stuck on (VDD never below 50 mV) and a Q that
-  never comes back each give kept = 0.
-
-Static hold with VDD on, the hold bench: ret_ok = 1 at tt and ss; 0.273 nA stored 1 and 1.331 nA stored 0 at tt,
-1.191 and 1.702 nA at ss (VDD and VDDC together).
-
-Transient check, `tclsh study/run.tcl latch mrl_rlatvbst_1` (decks study/latch/tran.sp and vm.sp, SLEEP_B tied
-to VDDC by study/latch/prepare.tcl; not a signoff bench), as for `mrl_latref_1`:
-
-| figure | tt | ss |
-|---|---|---|
-| D to Q, Q rising (ps) | 168.0 | 280.0 |
-| D to Q, Q falling (ps) | 804.5 | 1895.6 |
-| GATE to Q, Q rising (ps) | 279.1 | 450.0 |
-| GATE to Q, Q falling (ps) | 777.4 | 1602.7 |
-| least Q while holding 1, D toggling (V) | 1.19989 | 1.07987 |
-| greatest Q while holding 0, D toggling (mV) | 0.073 | 0.121 |
-
-Q falls through M2, MPC and NQ's rise, as in `mrl_latvbst_1`; from the DC state (study above) it falls in 460 ps
-at tt. GATE reaches the transmission gates through the NAND and I0, so GATE to Q is slower than in
-`mrl_latvbst_1` on Q's rise (279.1 against 228.0 ps at tt) and faster on its fall (777.4 against 1035.2 ps).
-
-## Views
-
-- Verilog model: `cells/mrl_rlatvbst_1/mrl_rlatvbst_1.v`, the function in the project's UDP `mrl_latch`, no delays (the
-  characteriser's Liberty will give them, design review R-13).
-- Liberty: the description `char/cells/mrl_rlatvbst_1.tcl`, written at tt and ss by `char/liberty.tcl`, with no tables
-  yet.
-- The logic check of `signoff run` simulates the extracted cell against both at tt and ss: 60 steps agree
-  at each corner.
-- The check holds each input vector 6 ns (`step_ns`), as for `mrl_latvbst_1`. At the 1.8 ns that the check takes
-  from this Liberty, 2 of 60 steps failed at ss; a trial at 3 ns passed. VDDC is held at the corner's supply (`bias`, design review R-15); the check does not turn VDD off:
-  the retention bench does.
-
-## Pins
+The pins are listed in the following table.
 
 | pin | direction | layer | place (um) |
 |---|---|---|---|
@@ -175,10 +73,120 @@ at tt. GATE reaches the transmission gates through the NAND and I0, so GATE to Q
 | VSS | ground | Metal1 | bottom rail, y = -0.22 to 0.22 |
 | VDDC | power | Metal2 | band, y = 2.62 to 2.84, full width |
 
-- ENB's Metal2 (y = 1.66 to 1.86) crosses D.
-- SLEEP_B's pin is 0.20 um wide: at 0.16 um its Metal1 would be 0.085 um2, under M1.d (0.09 um2).
+ENB's Metal2 (y = 1.66 to 1.86) crosses D. SLEEP_B's pin is 0.20 um wide, because at 0.16 um its Metal1 would
+be 0.085 um2, under M1.d (0.09 um2).
 
-## Area
+## 3. Devices
+
+The devices of the schematic are listed in the following table.
+
+| name | type | W (um) | L (um) | supply | role |
+|---|---|---|---|---|---|
+| XMNA | sg13_lv_nmos | 0.50 | 0.13 | - | NAND, series NMOS, gate GATE, ENB to NA |
+| XMNB | sg13_lv_nmos | 0.50 | 0.13 | - | NAND, series NMOS, gate SLEEP_B, NA to VSS |
+| XMPA | sg13_lv_pmos | 0.72 | 0.13 | VDDC | NAND, parallel PMOS, gate GATE |
+| XMPB | sg13_lv_pmos | 0.72 | 0.13 | VDDC | NAND, parallel PMOS, gate SLEEP_B |
+| XMN0 | sg13_lv_nmos | 0.50 | 0.13 | VDDC | I0 pull-down, EN = not ENB |
+| XMP0 | sg13_lv_pmos | 0.72 | 0.13 | VDDC | I0 pull-up |
+| XMN1 | sg13_lv_nmos | 0.50 | 0.13 | - | TG1 NMOS, D to N1, gate EN |
+| XMP1 | sg13_lv_pmos | 0.72 | 0.13 | - | TG1 PMOS, D to N1, gate ENB |
+| XMN2 | sg13_lv_nmos | 0.50 | 0.13 | - | TG2 NMOS, N2 to N1, gate ENB |
+| XMP2 | sg13_lv_pmos | 0.72 | 0.13 | - | TG2 PMOS, N2 to N1, gate EN |
+| XM1 | sg13_lv_nmos | 0.50 | 0.13 | VDDC | I1, VDDC to X, gate VDDC |
+| XMPC | sg13_lv_pmos | 0.72 | 0.13 | VDDC | I1, VDDC to PU, gate N1 |
+| XM2 | sg13_lv_nmos | 0.15 | 0.50 | through MPC | I1, PU to NQ, gate X |
+| XM3 | sg13_lv_nmos | 0.50 | 0.50 | - | I1, MOS capacitor, gate X, source and drain NQ |
+| XM4 | sg13_lv_nmos | 0.50 | 0.13 | - | I1, NQ to Y, gate N1 |
+| XM5 | sg13_lv_nmos | 0.50 | 0.13 | - | I1, Y to VSS, gate N1 |
+| XM6 | sg13_lv_nmos | 0.30 | 0.13 | VDDC | I1, VDDC to Y, gate NQ |
+| XMN4 | sg13_lv_nmos | 0.50 | 0.13 | VDDC | I3 pull-down, NQ to N2 (feedback) |
+| XMP4 | sg13_lv_pmos | 0.72 | 0.13 | VDDC | I3 pull-up |
+| XMN5 | sg13_lv_nmos | 0.50 | 0.13 | VDD | I2 pull-down, NQ to Q (output) |
+| XMP5 | sg13_lv_pmos | 0.72 | 0.13 | VDD | I2 pull-up |
+
+Every NMOS body is on VSS and every PMOS body on VDDC, as the template's wells set them. Each device has one
+finger. I1's NMOS take the sizes of `mrl_latvbst_1`, so the stage is the one studied there. MPC takes the
+frame's PMOS width.
+
+### 3.1 Source of each connection
+
+The following table gives the source of each connection, in "mosretainlatch: architecture" (architecture in
+the table) and in the second review of the plan of "mosretainlatch: design review of the plan".
+
+| connection | source | text |
+|---|---|---|
+| the keeper on VDDC, with the VB-ST stage, I3, TG2 and the enable | architecture, 2 | "Keeper on VDDC: the VB-ST stage, I3 and TG2, and the enable logic EN = GATE & SLEEP_B (NAND plus inverter on VDDC). TG1 and TG2 are driven by EN, not by GATE." |
+| TG1's D path and I2 on VDD | architecture, 2 | "On VDD: the D path into TG1 and the output inverter I2." |
+| SLEEP_B = 0 holds whatever GATE and D do | architecture, 2 | "SLEEP_B = 0 holds the state and closes TG1 whatever GATE and D do, also while VDD is off and they float." |
+| MPC from VDDC to M2's drain, gate N1 | second review of the plan, case 3 | "one way is a PMOS between VDDC and M2's drain, gate N1, body VDDC" |
+| the VB-ST stage and the frame | `mrl_latvbst_1` | as there, with M3's other plate on NQ |
+
+## 4. Figures
+
+Every figure below is simulated on the netlist of `signoff extract signoff/mosretainlatch.toml mrl_rlatvbst_1`
+(Magic, wiring capacitance, no resistance) with the kit's models, ngspice 45 and one thread.
+
+### 4.1 Retention
+
+The retention bench (`signoff sim signoff/mosretainlatch.toml retention`, and `signoff run`) runs the sequence
+of section 1.1 for kept 1 and kept 0. Each case has its own header (`mrl_hdrsw_1`) and VDD domain of 10 fF. The
+results are given in the following table.
+
+| figure | tt | ss | row |
+|---|---|---|---|
+| kept | 1 | 1 | retention_kept, at least 1 |
+| kept_gate_float (GATE floating, pulled to VDDC, while VDD is off) | 1 | 1 | - |
+| overwritten (GATE = 1 at SLEEP_B's rise takes D) | 1 | 1 | - |
+| highest VDD while off, 20 to 1009 ns (mV) | 0.011 | 0.021 | - |
+| vddc_na_1, kept 1 (nA) | 0.286 | 1.230 | - |
+| vddc_na_0, kept 0 (nA) | 2.421 | 2.085 | - |
+| vddc_na, the greater (nA) | 2.421 | 2.085 | retention_current, at most 1,000, at tt |
+
+The bench reads the VDDC current as its mean from 900 to 1000 ns, 0.9 us into the sleep. With 0 kept, NQ is
+then still rising, so the bench reads more than the DC state gives (2.421 nA against the study's 0.730 nA at
+tt). A scratch transient of the schematic at tt, from the kept-0 state with VDD at 0 V, had NQ at 0.84 V after
+1 us and 1.07 V after 1 ms.
+
+tests/retention.test runs the bench on a copy whose keeper is wired to VDD
+(tests/cases/retention/keeper_on_vdd.patch, on the schematic). It gives kept = 0, with VDD below 50 mV
+throughout. On copies whose bench switch holds VDD at 60 mV and at 40 mV, both values read back, and the bench
+gives kept = 0 and kept = 1, so the 50 mV rule alone decides. A run that ends before the read-backs gives no
+kept figure, and fails. tests/benches.test runs the bench on behavioural stand-ins. A header stuck on (VDD never
+below 50 mV) and a Q that never comes back each give kept = 0.
+
+### 4.2 Static hold
+
+The hold bench, with VDD on, gives ret_ok = 1 at tt and ss. The current of VDD and VDDC together is given in
+the following table.
+
+| corner | stored 1 (nA) | stored 0 (nA) |
+|---|---|---|
+| tt | 0.273 | 1.331 |
+| ss | 1.191 | 1.702 |
+
+### 4.3 Transient check
+
+The transient check `tclsh study/run.tcl latch mrl_rlatvbst_1` (decks study/latch/tran.sp and vm.sp) is not a
+signoff bench. It runs as for `mrl_latref_1`, with SLEEP_B tied to VDDC by study/latch/prepare.tcl. The results
+are given in the following table.
+
+| figure | tt | ss |
+|---|---|---|
+| D to Q, Q rising (ps) | 168.0 | 280.0 |
+| D to Q, Q falling (ps) | 804.5 | 1895.6 |
+| GATE to Q, Q rising (ps) | 279.1 | 450.0 |
+| GATE to Q, Q falling (ps) | 777.4 | 1602.7 |
+| least Q while holding 1, D toggling (V) | 1.19989 | 1.07987 |
+| greatest Q while holding 0, D toggling (mV) | 0.073 | 0.121 |
+
+Q falls through M2, MPC and NQ's rise, as in `mrl_latvbst_1`. From the DC state of the study in section 7, it
+falls in 460 ps at tt. GATE reaches the transmission gates through the NAND and I0. GATE to Q is therefore
+slower than in `mrl_latvbst_1` on Q's rise (279.1 against 228.0 ps at tt) and faster on its fall (777.4
+against 1035.2 ps).
+
+## 5. Area
+
+The cell is compared with `mrl_latvbst_1` and the kit's latch in the following table.
 
 | cell | sites | width x height (um) | area (um2) |
 |---|---|---|---|
@@ -186,51 +194,97 @@ at tt. GATE reaches the transmission gates through the NAND and I0, so GATE to Q
 | mrl_latvbst_1 | 16 | 7.68 x 3.36 | 25.805 |
 | sg13g2_dlhq_1 (kit LEF) | - | 8.16 x 3.78 | 30.845 |
 
-- 32.256 um2 is the figure `mrl_rlatvbst_1.area_um2` of `signoff run signoff/mosretainlatch.toml`: 104.6% of the
-  kit cell, which has no retention, and 125% of `mrl_latvbst_1`.
-- The stretch row `area_ret` takes the drawn bounding box: 9.60 x 3.89 = 37.344 um2, under its 46.27 um2 (1.5
-  times the kit cell).
-- The NMOS row sets the width: ENB, EN, D, X, PU, Y, Q and VSS each end an odd number of NMOS channels, so the
-  row needs four Activ islands, which span 9.47 um; 19 sites are 9.12 um.
+The area of 32.256 um2 is the figure `mrl_rlatvbst_1.area_um2` of `signoff run signoff/mosretainlatch.toml`. It
+is 104.6% of the kit cell, which has no retention, and 125% of `mrl_latvbst_1`.
 
-## Layout
+The stretch row `area_ret` takes the drawn bounding box. That is 9.60 x 3.89 = 37.344 um2, under the row's
+46.27 um2 (1.5 times the kit cell).
 
-Built by Magic from the cell's layout script on the template. Left to right:
+The NMOS row sets the width. ENB, EN, D, X, PU, Y, Q and VSS each end an odd number of NMOS channels (M3 counts
+twice on NQ), and each island's chain has two ends, so the row needs four Activ islands. They span 9.47 um,
+while 19 sites are 9.12 um.
 
-- NAND and I0, one island in each row, x = 0.105 to 1.935 um. NMOS: ENB | GATE | NA | SLEEP_B | VSS | ENB | EN
-  (NA has no contact). PMOS: VDDC | GATE | ENB | SLEEP_B | VDDC | ENB | EN. All three gates run through both rows.
-- TG1, TG2, I3 and I1 but M1 and M6, one island in each row. NMOS: D | EN | N1 | ENB | N2 | NQ (MN4) | VSS |
-  N1 (M5) | Y | N1 (M4) | NQ | X (M3, L = 0.50) | NQ | X (M2, L = 0.50) | PU, x = 2.145 to 6.815 um; M2's
-  W = 0.15 um channel is a neck at y = 0.65 to 0.80 um. PMOS: D | ENB | N1 | EN | N2 | NQ (MP4) | VDDC |
-  (no gate) | VDDC | N1 (MPC) | PU, x = 2.145 to 4.995 um. M4's gate runs on up as MPC's.
-- M1 and M6, one NMOS island, x = 7.025 to 8.345 um: X | VDDC (M1) | VDDC | NQ (M6) | Y; M6's W = 0.30 um is a
-  step at y = 0.50 to 0.80 um.
-- I2, x = 8.555 to 9.365 um: VSS | NQ | Q in the NMOS row, VDD | NQ | Q in the PMOS row.
-- No PMOS lies over M2, M3, M1 or M6.
+## 6. Layout
 
-Wiring:
-- N1: Metal2 C with arms at y = 0.53 and 2.31 um and an upright at x = 3.12 um; the upper arm runs on to a poly
-  contact on M4's gate, which is MPC's, at (4.44, 1.89). M4's and M5's gates join in GatPoly at y = 0.87 to
-  1.00 um. N1's wiring is 1.84 fF (extracted).
-- NQ: M3's two NQ columns join on Metal1 at y = 1.35 um; Metal2 at y = 1.35 um, x = 3.68 to 8.595 um, reaches a
-  poly contact on a stub of I3's gate at (3.825, 1.35) and one at (8.45, 1.35) on the GatPoly from M6's gate to
-  I2's gate.
-- X: Metal1 from M1's source up to a poly contact at (7.175, 1.50); GatPoly at y = 1.35 to 1.48 um over the PU
-  column and down into M2's gate; one GatPoly bridge from M2's gate to M3's at y = 0.87 to 1.00 um. X's wiring is
-  0.90 fF (extracted): 0.41 fF to VSS, 0.20 to VDDC, 0.15 to PU, 0.08 to NQ and 0.06 to the rest.
-- Y: Metal2 at y = 0.65 um from the column between M4 and M5 (x = 4.335) to M6's source (x = 8.195).
-- PU: MPC's drain at x = 4.845 um, Metal1 down to y = 1.89 um and across to M2's drain at x = 6.665 um.
-- EN: I0's output strip at x = 1.785 um; a poly contact at (1.925, 1.10), GatPoly at y = 1.10 um to TG1's NMOS
-  gate and the jog at y = 1.42 um to TG2's PMOS gate.
-- ENB: the NAND's drains (x = 0.255 and 0.765) join on Metal1 at y = 1.76 um, which ends on a poly contact on
-  I0's gate at (1.445, 1.76); Metal2 at y = 1.76 um carries ENB to the transmission gates' crossing, with poly
+The layout is built by Magic from the cell's layout script on the template. The Activ islands are listed from
+left to right in the following table.
+
+| island | devices | x, NMOS row (um) | x, PMOS row (um) |
+|---|---|---|---|
+| 1 | NAND and I0 | 0.105 to 1.935 | 0.105 to 1.935 |
+| 2 | TG1, TG2, I3 and I1 but M1 and M6 | 2.145 to 6.815 | 2.145 to 4.995 |
+| 3 | M1 and M6 | 7.025 to 8.345 | none |
+| 4 | I2 | 8.555 to 9.365 | 8.555 to 9.365 |
+
+The contact columns of each island are shown below, left to right. A gate's net stands between bars, and the
+devices of I3, I1, M1 and M6 are named below their gates. NA has no contact.
+
+```
+           NMOS row                                          PMOS row
+NAND, I0   ENB |GATE| NA |SLEEP_B| VSS |ENB| EN               VDDC |GATE| ENB |SLEEP_B| VDDC |ENB| EN
+TG1, TG2   D |EN| N1 |ENB| N2                                 D |ENB| N1 |EN| N2
+I3, I1     N2 |NQ| VSS |N1| Y |N1| NQ |X| NQ |X| PU           N2 |NQ| VDDC | VDDC |N1| PU
+              MN4       M5     M4     M3     M2                  MP4  (no gate)   MPC
+M1, M6     X |VDDC| VDDC |NQ| Y                               (no PMOS)
+                M1         M6
+I2         VSS |NQ| Q                                         VDD |NQ| Q
+```
+
+The gates of the NAND, I0, I3 and I2 run through both rows. M3's and M2's gates are 0.50 um long. M2's channel
+(W = 0.15 um) is a neck at y = 0.65 to 0.80 um. The PMOS row over M5 is ungated diffusion between two VDDC
+contacts, and M4's gate runs on up as MPC's. No PMOS lies over M2, M3, M1 or M6.
+
+M1 and M6 share their VDDC drain. M6 (W = 0.30 um) is a step of that island at the top of the row, at y = 0.50
+to 0.80 um, as M2's neck is. X's column stands next to M2's drain to keep X short, because X's wiring divides
+the bootstrap.
+
+Only I2's PMOS (MP5) takes its source from the VDD rail. Every other supply contact is on VDDC, through a Via1 on
+the band at y = 2.73 um.
+
+### 6.1 Wiring
+
+The Metal2 runs are listed below.
+
+- N1, lower arm, at y = 0.53 um.
+- Y at 0.65 um.
+- NQ at 1.35 um.
+- ENB at 1.76 um.
+- N1, upper arm, at 2.31 um, below the VDDC band.
+
+The nets are wired as follows.
+
+- N1 is a Metal2 C with arms at y = 0.53 and 2.31 um and an upright at x = 3.12 um, on the left of NQ's Via1 on
+  I3's gate. The upper arm runs on to a poly contact on M4's gate, which is MPC's, at (4.44, 1.89). M4's and
+  M5's gates join in GatPoly at y = 0.87 to 1.00 um. N1's wiring is 1.84 fF (extracted).
+- NQ joins M3's two NQ columns on Metal1 at y = 1.35 um. Metal2 at y = 1.35 um, from x = 3.68 to 8.595 um,
+  reaches a poly contact on a stub of I3's gate at (3.825, 1.35) and one at (8.45, 1.35) on the GatPoly from
+  M6's gate to I2's gate.
+- X runs on Metal1 from M1's source up to a poly contact at (7.175, 1.50), then in GatPoly at y = 1.35 to
+  1.48 um over the PU column and down into M2's gate. One GatPoly bridge joins M2's gate to M3's at y = 0.87 to
+  1.00 um.
+- Y runs on Metal2 at y = 0.65 um from the column between M4 and M5 (x = 4.335) to M6's source (x = 8.195).
+- PU runs from MPC's drain at x = 4.845 um on Metal1 down to y = 1.89 um and across to M2's drain at
+  x = 6.665 um.
+- EN leaves I0 by its output strip at x = 1.785 um. A poly contact at (1.925, 1.10) and GatPoly at y = 1.10 um
+  take it to TG1's NMOS gate, and the jog at y = 1.42 um to TG2's PMOS gate.
+- ENB joins the NAND's drains (x = 0.255 and 0.765) on Metal1 at y = 1.76 um, which ends on a poly contact on
+  I0's gate at (1.445, 1.76). Metal2 at y = 1.76 um carries ENB to the transmission gates' crossing, with poly
   contacts at (2.945, 1.02) and (2.665, 1.82).
-- GATE and SLEEP_B: poly contacts on the NAND's gates at (0.595, 1.10) and (1.075, 1.10).
-- VDDC: a Via1 at y = 2.73 um on the PMOS sources at x = 0.255, 1.275, 3.825 and 4.335 um, and on the shared
-  drain of M1 and M6 at x = 7.685 um, whose Metal1 rises from y = 0.52 um through the empty PMOS row; M1's gate
-  is a poly contact at (7.545, 1.02) on that column. I2's PMOS source is the one device on the VDD rail.
+- GATE and SLEEP_B have poly contacts on the NAND's gates at (0.595, 1.10) and (1.075, 1.10).
+- VDDC has a Via1 at y = 2.73 um on the PMOS sources at x = 0.255, 1.275, 3.825 and 4.335 um, and on the shared
+  drain of M1 and M6 at x = 7.685 um. That drain's Metal1 rises from y = 0.52 um through the empty PMOS row, and
+  M1's gate is a poly contact at (7.545, 1.02) on that column.
 
-Labels in the top cell, so that benches can probe the nets under a layout fault:
+The extracted wiring capacitance of X is split as in the following table.
+
+| net | total (fF) | VSS | VDDC | PU | NQ | the rest |
+|---|---|---|---|---|---|---|
+| X | 0.90 | 0.41 | 0.20 | 0.15 | 0.08 | 0.06 |
+
+### 6.2 Labels
+
+The top cell carries the labels in the following table, so that benches can probe the nets under a layout
+fault.
 
 | label | layer | place (um) |
 |---|---|---|
@@ -242,3 +296,55 @@ Labels in the top cell, so that benches can probe the nets under a layout fault:
 | EN | Metal1 | (1.785, 1.89) |
 | ENB | Metal1 | (0.255, 1.00) |
 | PU | Metal1 | (6.665, 1.20) |
+
+## 7. Sizes and the study behind them
+
+Section 3 gives the sizes. The study below compares the keeper's current with and without MPC.
+
+### 7.1 The keeper's current, with and without MPC
+
+The study `tclsh study/run.tcl ret mrl_rlatvbst_1` (decks study/ret/cut.sp and rise.sp) is not a signoff bench.
+It runs two variants of the extracted netlist, which study/ret/prepare.tcl writes:
+
+- `cut`, the cell as drawn.
+- `nocut`, with M2's drain moved from PU to VDDC, which is the stage of `mrl_latvbst_1`.
+
+For the retained figures, SLEEP_B = 0, GATE = 0 and D = 0. Each state is a DC operating point found with VDD on
+and then followed as VDD is swept to 0 V. For NQ's rise, the latch is transparent and starts from the DC state
+with D = 1. D falls in 50 ps, with 5 fF on Q. The results are given in the following table.
+
+| figure | cut, tt | nocut, tt | cut, ss | nocut, ss |
+|---|---|---|---|---|
+| VDDC current retained, stored 1, NQ low (nA) | 0.256 | 19,770 | 1.207 | 11,357 |
+| VDDC current retained, stored 0, NQ high (nA) | 0.730 | 0.730 | 1.342 | 1.342 |
+| D falling to NQ rising (ps) | 280.1 | 347.7 | 443.2 | 541.2 |
+| D falling to Q falling (ps) | 460.1 | 576.3 | 753.7 | 931.1 |
+| X's rise as NQ rises (mV) | 952 | 818 | 843 | 720 |
+
+MPC takes the stored-1 current from 19,770 nA to 0.256 nA at tt, under the 1,000 nA of the row
+retention_current.
+
+MPC does not slow NQ's rise. With it, NQ rises 19% sooner at tt, and X rises higher. The cause was not simulated
+separately.
+
+The nocut figures repeat those of `mrl_latvbst_1` (hold bench, 19,770 nA at tt). They are a second simulation of
+the same stage in another cell.
+
+X rises above VDDC, to 1.926 V at tt and 1.788 V at ss in rise.sp. As in `mrl_latvbst_1`, NQ and PU then sit
+under X, and signoff does not check voltages across devices.
+
+## 8. Views
+
+The cell has the following views besides its layout and schematic.
+
+- The Verilog model `cells/mrl_rlatvbst_1/mrl_rlatvbst_1.v` gives the function in the project's UDP
+  `mrl_latch`, with no delays. The characteriser's Liberty will give them ("mosretainlatch: design review of the
+  plan", R-13).
+- The Liberty description `char/cells/mrl_rlatvbst_1.tcl` is written at tt and ss by `char/liberty.tcl`. It has
+  no tables yet.
+
+The logic check of `signoff run` simulates the extracted cell against both views at tt and ss, and 60 steps
+agree at each corner. The check holds each input vector for 6 ns (`step_ns`), as for `mrl_latvbst_1`. At the
+1.8 ns that the check takes from this Liberty, 2 of 60 steps failed at ss, and a trial at 3 ns passed. VDDC is
+held at the corner's supply (`bias`, "mosretainlatch: design review of the plan", R-15). The check does not turn
+VDD off, which the retention bench does.
