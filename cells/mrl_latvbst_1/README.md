@@ -194,7 +194,7 @@ The paper's VB-ST latch is 1.35 times its reference latch in area (its section 4
 ## 6. Layout
 
 The layout is built by Magic from the cell's layout script on the template. The pins stand left of every Metal2
-run but NQ's, so that a router reaches them. An earlier layout had I1 left of D, and the cell's own Metal2
+run but NQ's, so that a router reaches them. An earlier plan had I1 left of D, and the cell's own Metal2
 crossed D and boxed GATE in, so the demo block found no access point for them.
 
 All of I1 lies in the NMOS row. The PMOS row above it holds no device, only I1's supply strap and wiring. The
@@ -207,7 +207,7 @@ Activ islands are listed from left to right in the following table.
 | 3 | M6, stood on end | 7.085 to 7.385 | none |
 
 The contact columns of each island are shown below, left to right. A gate's net stands between bars, and the
-device under each of I1's gates is named below it.
+devices of I3 and I1 are named below their gates.
 
 ```
            NMOS row                                               PMOS row
