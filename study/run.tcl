@@ -1,26 +1,19 @@
-# Run a study's ngspice decks at tt and ss on the extracted netlists, one thread a run, one folder
-# a corner, and print every .meas figure as 'corner deck name = value'.
-#
-#   tclsh study/run.tcl STUDY [CELL...]
-#
-# STUDY is a folder under study/ (or a path to one) holding *.sp decks; each deck includes corner.inc
-# (models, temperature, vdd) and CELL.spice (from build/extracted). Runs go to
-# build/study/NAME/CORNER, NAME being the folder's own name.
-# A study folder may hold prepare.tcl, which runs in each corner's folder after the netlists are
-# copied there and before the first deck (tclsh prepare.tcl CORNER), to write variants of them.
-# It fails when a deck, a netlist or ngspice is missing, when ngspice reports an error, when a
-# measure fails, or when prepare.tcl fails.
+# ------------------------------------------------------------------------
+# run.tcl    Study decks at tt and ss
+# ------------------------------------------------------------------------
 
 namespace eval study {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    # The corners of signoff/mosretainlatch.limits.toml: the kit's model section, temperature, supply.
+    # Locked corners, as model section, temperature and supply
     variable corners {
         tt {mos_tt 25 1.2}
         ss {mos_ss 125 1.08}
     }
 }
 
-# The kit's ngspice start-up file with one thread: the kit's alone runs two (design review R-11).
+# -- Run folder ------------------------------------------------------------
+
+# Append one thread to the kit's start-up file, because the kit's file alone runs two.
 proc study::spiceinit {folder} {
     set kit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
     set in [open $kit r]
@@ -38,7 +31,9 @@ proc study::corner_inc {folder section temp vdd} {
     close $out
 }
 
-# Run one deck in its folder; return its figures as a list of {name value}.
+# -- Decks -----------------------------------------------------------------
+
+# One deck, figures as {name value} pairs
 proc study::run_deck {folder deck} {
     set log [file join $folder [file rootname [file tail $deck]].log]
     set here [pwd]
@@ -65,7 +60,7 @@ proc study::run_deck {folder deck} {
     return $figures
 }
 
-# Run the study's prepare.tcl, where it has one, in the corner's folder.
+# Optional prepare.tcl of the study
 proc study::prepare {source folder corner} {
     set script [file join $source prepare.tcl]
     if {![file exists $script]} {
@@ -79,6 +74,8 @@ proc study::prepare {source folder corner} {
         error "prepare.tcl: $message"
     }
 }
+
+# -- Main ------------------------------------------------------------------
 
 proc study::main {argv} {
     variable root

@@ -1,6 +1,6 @@
-# Variants of an extracted netlist for the project's studies: find a device by its size, find a net
-# whatever its case, and write the subcircuit again under another name with some device lines
-# changed. Sourced by the prepare.tcl of study/vbst and study/ret.
+# ------------------------------------------------------------------------
+# variants.tcl    Variants of an extracted netlist for studies
+# ------------------------------------------------------------------------
 
 namespace eval variants {}
 
@@ -14,8 +14,7 @@ proc variants::read_text {path} {
     return $text
 }
 
-# The netlist's lines, each device on one line (continuation lines joined), after checking that it
-# holds the subcircuit cell.
+# Netlist lines with continuations joined
 proc variants::lines {text cell} {
     if {![regexp -nocase -line "^\\.subckt\\s+$cell\\M" $text]} {
         error "the netlist holds no subcircuit $cell"
@@ -23,7 +22,7 @@ proc variants::lines {text cell} {
     split [regsub -all {\n\+} $text " "] \n
 }
 
-# The value in um of a device parameter written as NAME=VALUEu, or "" where the line has none.
+# Parameter value in um, or empty
 proc variants::param_um {line name} {
     if {[regexp -nocase "\\m$name=(\[0-9.e+-\]+)u" $line - value]} {
         return $value
@@ -31,7 +30,7 @@ proc variants::param_um {line name} {
     return ""
 }
 
-# The index of the one line of the given model, W and L (um, within 1 nm); error unless one.
+# Only device of a model and size, within 1 nm
 proc variants::find_device {lines model w l what} {
     set found {}
     set index 0
@@ -51,7 +50,7 @@ proc variants::find_device {lines model w l what} {
     return [lindex $found 0]
 }
 
-# The netlist's own spelling of a net, found among device terminals whatever its case.
+# Net name as the netlist spells it
 proc variants::net {lines name} {
     foreach line $lines {
         if {[string match {[Xx]*} $line]} {
@@ -65,8 +64,7 @@ proc variants::net {lines name} {
     error "no net $name in the netlist"
 }
 
-# The subcircuit cell written again as name. edits is a dict from a line's index to a list of
-# changes, each {terminals {D G S}} (drain, gate, source) or {size {W L}} (the w= and l= values).
+# Rename the subcircuit and apply edits, a dict from line index to {terminals {D G S}} or {size {W L}}.
 proc variants::write_variant {lines cell name edits} {
     set out {}
     set index 0

@@ -1,43 +1,43 @@
 mrl_rlatvbst_1 study: the keeper's VDDC current while retained, with and without MPC's cut
-* The variants of prepare.tcl, from the extracted netlist: ret_cut (as drawn, M2 fed through MPC)
-* and ret_nocut (M2's drain on VDDC).
-* Retained, VDD off: SLEEP_B = 0, GATE = 0, D = 0; one instance of each variant stores 1 (N1 high,
-* NQ low) and one stores 0, each on its own VDDC source. Each state is found as a DC operating point
-* with VDD on, and VDD is then swept down to 0 V in 10 mV steps, each step starting from the one
-* before: op started with VDD at 0 V found only the state with NQ low, though a transient from the
-* other state (20 us, 1 ms) kept NQ high. Transparent, VDD on: SLEEP_B = 1, GATE = 1, from the DC state with D = 1; D falls at 1 ns
-* in 50 ps, 5 fF on Q, largest step 2 ps: in rise.sp. With both in one deck, op needed gmin stepping
-* and left the state with NQ high for the one with NQ low.
-* Figures of each variant V, printed as V_NAME:
-*   vddc_na_1, vddc_na_0   VDDC current retained, stored 1 and stored 0, in nA
+* ------------------------------------------------------------------------
+* cut.sp    Retained VDDC current, ret_cut against ret_nocut
+* ------------------------------------------------------------------------
+* The transparent run is in rise.sp, because with both in one deck op needed gmin stepping and left
+* the state with NQ high for the one with NQ low.
 .include corner.inc
 .include ret_variants.spice
 
-Vlo lo 0 0
-Vhi hi 0 {vdd}
-* Retained: VDD from the source Vret, swept to 0 V.
-Vret ret 0 {vdd}
-Vc1 c1 0 {vdd}
-Xc1 lo lo lo c1_q ret 0 c1 ret_cut
+* -- Retained instances ----------------------------------------------------
+* SLEEP_B = 0, GATE = 0 and D = 0. Each variant stores 1 in one instance and 0 in the other, each on
+* its own VDDC source, and VDD comes from Vret.
+Vlo    lo    0  0
+Vhi    hi    0  {vdd}
+Vret   ret   0  {vdd}
+Vc1    c1    0  {vdd}
+Xc1    lo lo lo c1_q ret 0 c1 ret_cut
 .nodeset v(xc1.n1)={vdd} v(xc1.nq)=0 v(xc1.n2)={vdd}
-Vc0 c0 0 {vdd}
-Xc0 lo lo lo c0_q ret 0 c0 ret_cut
+Vc0    c0    0  {vdd}
+Xc0    lo lo lo c0_q ret 0 c0 ret_cut
 .nodeset v(xc0.n1)=0 v(xc0.nq)={vdd} v(xc0.n2)=0
-Vn1 n1s 0 {vdd}
-Xn1 lo lo lo n1_q ret 0 n1s ret_nocut
+Vn1    n1s   0  {vdd}
+Xn1    lo lo lo n1_q ret 0 n1s ret_nocut
 .nodeset v(xn1.n1)={vdd} v(xn1.nq)=0 v(xn1.n2)={vdd}
-Vn0 n0s 0 {vdd}
-Xn0 lo lo lo n0_q ret 0 n0s ret_nocut
+Vn0    n0s   0  {vdd}
+Xn0    lo lo lo n0_q ret 0 n0s ret_nocut
 .nodeset v(xn0.n1)=0 v(xn0.nq)={vdd} v(xn0.n2)=0
 
+* -- VDD swept off and figures ---------------------------------------------
 .control
 op
+* Sweep VDD down in 10 mV steps from the states found with VDD on, each step starting from the one
+* before. An op with VDD at 0 V found only the state with NQ low, though a transient from the other
+* state (20 us, 1 ms) kept NQ high.
 set top = "$&v(hi)"
 dc Vret $top 0 -0.01
 let last = length(v(ret)) - 1
 let ret_vdd = v(ret)[last]
-let cut_vddc_na_1 = -1e9 * i(vc1)[last]
-let cut_vddc_na_0 = -1e9 * i(vc0)[last]
+let cut_vddc_na_1   = -1e9 * i(vc1)[last]
+let cut_vddc_na_0   = -1e9 * i(vc0)[last]
 let nocut_vddc_na_1 = -1e9 * i(vn1)[last]
 let nocut_vddc_na_0 = -1e9 * i(vn0)[last]
 let nq_c1 = v(xc1.nq)[last]

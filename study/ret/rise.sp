@@ -1,23 +1,22 @@
 mrl_rlatvbst_1 study: NQ's rise and X's bootstrap, with and without MPC's cut
-* The variants of prepare.tcl (see cut.sp). Transparent, VDD on: SLEEP_B = 1, GATE = 1, from the DC
-* state with D = 1; D falls at 1 ns in 50 ps, 5 fF on Q, largest step 2 ps.
-* Figures of each variant V, printed as V_NAME:
-*   tnq_ps     D falling to NQ rising, 50% to 50%, in ps
-*   tq_ps      D falling to Q falling, 50% to 50%, in ps
-*   boost_mv   X's peak after D falls less X at 1 ns, in mV
+* ------------------------------------------------------------------------
+* rise.sp    NQ rise and bootstrap, ret_cut against ret_nocut
+* ------------------------------------------------------------------------
 .include corner.inc
 .include ret_variants.spice
 
-Vhi hi 0 {vdd}
-* Transparent: D falls at 1 ns.
-Vd d 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)
-Vtc tc 0 {vdd}
-Xtc d hi hi tc_q tc 0 tc ret_cut
-Ctc tc_q 0 5f
-Vtn tn 0 {vdd}
-Xtn d hi hi tn_q tn 0 tn ret_nocut
-Ctn tn_q 0 5f
+* -- Transparent instances -------------------------------------------------
+* SLEEP_B = 1 and GATE = 1 with VDD on. D falls at 1 ns in 50 ps.
+Vhi    hi    0  {vdd}
+Vd     d     0  pwl(0 {vdd} 1n {vdd} 1.05n 0)
+Vtc    tc    0  {vdd}
+Xtc    d hi hi tc_q tc 0 tc ret_cut
+Ctc    tc_q  0  5f
+Vtn    tn    0  {vdd}
+Xtn    d hi hi tn_q tn 0 tn ret_nocut
+Ctn    tn_q  0  5f
 
+* -- Transient and figures -------------------------------------------------
 .control
 op
 let half = v(hi) / 2
@@ -31,11 +30,11 @@ meas tran nocut_tnq trig v(d) val=$half fall=1 targ v(xtn.nq) val=$half rise=1
 meas tran nocut_tq trig v(d) val=$half fall=1 targ v(tn_q) val=$half fall=1
 meas tran nocut_x0 find v(xtn.x) at=1n
 meas tran nocut_xpk max v(xtn.x) from=1n to=11n
-let cut_tnq_ps = 1e12 * cut_tnq
-let cut_tq_ps = 1e12 * cut_tq
-let cut_boost_mv = 1000 * (cut_xpk - cut_x0)
-let nocut_tnq_ps = 1e12 * nocut_tnq
-let nocut_tq_ps = 1e12 * nocut_tq
+let cut_tnq_ps     = 1e12 * cut_tnq
+let cut_tq_ps      = 1e12 * cut_tq
+let cut_boost_mv   = 1000 * (cut_xpk - cut_x0)
+let nocut_tnq_ps   = 1e12 * nocut_tnq
+let nocut_tq_ps    = 1e12 * nocut_tq
 let nocut_boost_mv = 1000 * (nocut_xpk - nocut_x0)
 print cut_tnq_ps
 print cut_tq_ps
