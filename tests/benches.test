@@ -1,7 +1,7 @@
-# benches/hold.sp, benches/bootstrap.sp and benches/retention.sp: each deck's own arithmetic, run by
-# ngspice on behavioural stand-ins for the cells (tests/cases/benches), whose formulas set each
-# figure's expected value. Limits: Q within 10% of its rail; the worse of two currents; X's rise from
-# before NQ rises to its peak; VDD below 50 mV while off.
+# ------------------------------------------------------------------------
+# benches.test    Bench deck arithmetic on behavioural stand-ins
+# ------------------------------------------------------------------------
+
 package require tcltest 2.5
 
 namespace eval benches_test {
@@ -15,14 +15,13 @@ namespace eval benches_test {
         return $text
     }
 
-    # A copy of the stub file with each key of the map replaced: {CELL mrl_latst_1 Q1 0.95 ...}.
+    # Stub text with keys replaced
     proc stub {file map} {
         variable root
         string map $map [read_file [file join $root tests cases benches $file]]
     }
 
-    # Run a bench deck with the given cell text after its title line; return {status figures log}.
-    # figures is a dict of every 'name = number' line, each as %.6g. ngspice runs with one thread.
+    # Run a deck with the cells after its title, return {status figures log}
     proc run {bench cells} {
         variable root
         variable dir
@@ -44,7 +43,7 @@ namespace eval benches_test {
         cd $here
         set figures {}
         foreach {- name value} [regexp -all -inline -line {^([a-z_]\w*)\s+=\s+(\S+)$} $log] {
-            # %.6g keeps the figure's value and drops ngspice's exponent form: 0.000000e+00 is 0.
+            # Format with %.6g so that ngspice's 0.000000e+00 compares as 0.
             dict set figures $name [format %.6g $value]
         }
         if {[regexp -line {^.*(Error|error:).*$} $log]} {
@@ -53,8 +52,7 @@ namespace eval benches_test {
         list $status $figures $log
     }
 
-    # Stand-ins for the four latches of the hold bench. opts: {mrl_latvbst_1 {Q1 0.95 ...}}
-    # overrides a cell's numbers; the rest hold: Q1 = 1.0, Q0 = 0.0, I1 = I0 = 1 nA.
+    # Hold bench stand-ins
     proc latches {{opts {}} {leave ""}} {
         set text ""
         foreach cell {mrl_latref_1 mrl_latst_1 mrl_latvbst_1 mrl_rlatvbst_1} {
@@ -74,6 +72,8 @@ namespace eval benches_test {
         run bootstrap [stub boost_stub.spice $map]
     }
 }
+
+# -- Hold bench ------------------------------------------------------------
 
 tcltest::test benches-1 {hold: latches that hold at their rails give 1 for each} -body {
     lassign [benches_test::hold] status figures
@@ -132,6 +132,8 @@ tcltest::test benches-6 {hold: a cell missing from the netlist fails the run} -b
     list $status [dict exists $figures st_ok]
 } -result {1 0}
 
+# -- Bootstrap bench -------------------------------------------------------
+
 tcltest::test benches-7 {bootstrap: X = 0.9 V + 0.5 NQ rises by 0.5 x 1.2 V = 600 mV, from 900 mV} -body {
     lassign [benches_test::boost {NQF 1.0 X0 0.9 K 0.5}] status figures
     list $status [dict get $figures vbst_x_boost_mv] \
@@ -158,8 +160,10 @@ tcltest::test benches-11 {bootstrap: a missing cell fails the run} -body {
     list $status [dict exists $figures vbst_x_boost_mv]
 } -result {1 0}
 
+# -- Retention bench -------------------------------------------------------
+
 namespace eval benches_test {
-    # Stand-ins for the retention bench; map overrides {LOSE 0 QON 1 IA 1 IB 2 RON 10 STUCK 0}.
+    # Retention bench stand-ins
     proc retention {{map {}}} {
         set numbers [dict merge {LOSE 0 QON 1 IA 1 IB 2 RON 10 STUCK 0} $map]
         run retention [stub retention_stub.spice $numbers]
@@ -173,7 +177,7 @@ tcltest::test benches-12 {retention: a latch that keeps on VDDC gives kept 1, an
 
 tcltest::test benches-13 {retention: vddc_na is the greater current, whichever value is kept} -body {
     set found {}
-    # IA + IB * S: kept 1 draws IA + IB, kept 0 draws IA.
+    # Kept 1 draws IA + IB and kept 0 draws IA.
     foreach {ia ib} {100 50 150 -50} {
         lassign [benches_test::retention [list IA $ia IB $ib]] status figures
         lappend found [format %.0f [dict get $figures vddc_na]] [format %.0f [dict get $figures vddc_na_1]] \

@@ -1,16 +1,13 @@
-# benches/retention.sp on the real cells, each case a patch under tests/cases/retention/ applied to a
-# copy of the project (second review of the plan, case 1):
-# - the keeper wired to VDD loses its state: kept = 0;
-# - VDD held at 60 mV, 10 mV past the 50 mV rule, while both values read back: kept = 0;
-# - VDD held at 40 mV, 10 mV inside the rule: kept = 1;
-# - the run ends before the read-backs: no kept figure, and signoff sim fails.
-# It runs the bench on the schematics through `signoff sim`, at tt, in copies under build/tests.
+# ------------------------------------------------------------------------
+# retention.test    Retention bench on patched copies of the project
+# ------------------------------------------------------------------------
+
 package require tcltest 2.5
 
 namespace eval retention_test {
     variable root $::mrl_root
 
-    # Copy the project's sources (no build/, no .git) into a fresh folder; return it.
+    # Fresh copy without build
     proc copy_project {name} {
         variable root
         set folder [file join [tcltest::temporaryDirectory] $name]
@@ -24,7 +21,7 @@ namespace eval retention_test {
         return $folder
     }
 
-    # A copy of the project with one patch of tests/cases/retention applied.
+    # Copy with one patch applied
     proc patched {name} {
         variable root
         set folder [copy_project $name]
@@ -32,7 +29,7 @@ namespace eval retention_test {
         return $folder
     }
 
-    # Run the retention bench on the copy's schematics at tt; return {status figures output}.
+    # Schematic run at tt
     proc sim {folder} {
         set here [pwd]
         cd $folder

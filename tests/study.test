@@ -1,5 +1,7 @@
-# study/run.tcl: runs each deck at tt and ss with one thread, prints its measures, and fails on a
-# failed measure, an ngspice error or a missing input.
+# ------------------------------------------------------------------------
+# study.test    Study runner and latch study preparation
+# ------------------------------------------------------------------------
+
 package require tcltest 2.5
 
 namespace eval study_test {
@@ -10,6 +12,8 @@ namespace eval study_test {
         list $status $output
     }
 }
+
+# -- Study runner ----------------------------------------------------------
 
 tcltest::test study-1 {an RC step's delay at both corners is R*C*ln 2 within 1%} -body {
     lassign [study_test::run [file join $study_test::root tests cases study ok]] status output
@@ -62,8 +66,10 @@ tcltest::test study-8 {a prepare.tcl that fails fails the run, before any deck} 
     list $status [string match "*prepare.tcl: no variant can be written*" $output] [string match "*t50*" $output]
 } -result {1 1 0}
 
+# -- Latch study preparation -----------------------------------------------
+
 namespace eval study_test {
-    # Run study/latch/prepare.tcl in a fresh folder holding the given case netlists.
+    # Latch prepare in a fresh folder
     proc latch_prepare {args} {
         variable root
         set folder [file join [tcltest::temporaryDirectory] latch_prepare]

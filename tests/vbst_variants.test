@@ -1,13 +1,14 @@
-# study/vbst/prepare.tcl and study/ret/prepare.tcl (through study/variants.tcl): the variants of the
-# VB-ST latch (M3 as drawn, on Y, cut from X) and of the retention latch (M2 fed through MPC or not),
-# with M2 on the parameters w2 and l2, and fails on a missing, garbled or ambiguous netlist.
+# ------------------------------------------------------------------------
+# vbst_variants.test    Netlist variants of the VB-ST and retention studies
+# ------------------------------------------------------------------------
+
 package require tcltest 2.5
 
 namespace eval vbst_test {
     variable root $::mrl_root
     variable dir [tcltest::makeDirectory vbst_test]
 
-    # Run prepare.tcl on a case's netlist in a fresh folder; return {status output variants}.
+    # VB-ST prepare on one case
     proc prepare {case} {
         variable root
         variable dir
@@ -30,7 +31,7 @@ namespace eval vbst_test {
         list $status $output $text
     }
 
-    # The device line of a variant's subcircuit whose name is given, as a list.
+    # Device line of a variant
     proc device {text subckt name} {
         set inside 0
         foreach line [split $text \n] {
@@ -41,6 +42,8 @@ namespace eval vbst_test {
         return ""
     }
 }
+
+# -- VB-ST study -----------------------------------------------------------
 
 tcltest::test vbst-1 {M3's terminals in each variant: drawn, on Y, cut from X} -body {
     lassign [vbst_test::prepare ok] status output text
@@ -86,8 +89,10 @@ tcltest::test vbst-7 {a garbled netlist fails} -body {
     lindex [vbst_test::prepare garbled] 0
 } -result 1
 
+# -- Retention study -------------------------------------------------------
+
 namespace eval vbst_test {
-    # Run study/ret/prepare.tcl on a case's netlist; return {status output variants}.
+    # Retention prepare on one case
     proc prepare_ret {case} {
         variable root
         variable dir

@@ -1,4 +1,6 @@
-* Test case of study/latch/prepare.tcl: a retention latch's pins, SLEEP_B between GATE and Q.
+* ------------------------------------------------------------------------
+* mrl_latr_1.spice    Retention latch pins, SLEEP_B between GATE and Q
+* ------------------------------------------------------------------------
 .subckt mrl_latr_1 D GATE SLEEP_B Q VDD VSS VDDC
 R1 D Q 1k
 .ends mrl_latr_1

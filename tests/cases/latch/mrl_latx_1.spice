@@ -1,4 +1,6 @@
-* Test case of study/latch/prepare.tcl: a latch netlist with the pins of the latch study.
+* ------------------------------------------------------------------------
+* mrl_latx_1.spice    Latch with the pins of the latch study
+* ------------------------------------------------------------------------
 .subckt mrl_latx_1 D GATE Q VDD VSS VDDC
 R1 D Q 1k
 .ends mrl_latx_1

@@ -1,4 +1,6 @@
-* Test case of study/ret/prepare.tcl: M2 drawn at L 0.13 um, so no device is M2.
+* ------------------------------------------------------------------------
+* no_m2.spice    No device of M2 size, M2 drawn at L 0.13 um
+* ------------------------------------------------------------------------
 .subckt mrl_rlatvbst_1 D GATE SLEEP_B Q VDD VSS VDDC
 X0 VDDC VDDC x VSS sg13_lv_nmos ad=95f pd=0.88u as=95f ps=0.88u w=0.5u l=0.13u pre_layout=0
 X1 pu n1 VDDC VDDC sg13_lv_pmos ad=0.1p pd=1.1u as=0.1p ps=1.1u w=0.72u l=0.13u pre_layout=0

@@ -1,5 +1,7 @@
-* Test case of study/ret/prepare.tcl: the keeper's devices of mrl_rlatvbst_1 as Magic's extraction
-* writes them (renumbered, lower-case inner nets).
+* ------------------------------------------------------------------------
+* ok.spice    Keeper devices of mrl_rlatvbst_1 as Magic extracts them
+* ------------------------------------------------------------------------
+* Devices are renumbered and inner nets are lower case, as in an extracted netlist.
 .subckt mrl_rlatvbst_1 D GATE SLEEP_B Q VDD VSS VDDC
 X0 VDDC VDDC x VSS sg13_lv_nmos ad=95f pd=0.88u as=95f ps=0.88u w=0.5u l=0.13u pre_layout=0
 X1 pu n1 VDDC VDDC sg13_lv_pmos ad=0.1p pd=1.1u as=0.1p ps=1.1u w=0.72u l=0.13u pre_layout=0

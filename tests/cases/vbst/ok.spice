@@ -1,5 +1,7 @@
-* Test case of study/vbst/prepare.tcl: the devices of mrl_latvbst_1's I1 as Magic's extraction writes
-* them (renumbered, lower-case inner nets), with one continuation line and a wiring capacitor.
+* ------------------------------------------------------------------------
+* ok.spice    I1 of mrl_latvbst_1 as Magic extracts it
+* ------------------------------------------------------------------------
+* Devices are renumbered and inner nets are lower case, as in an extracted netlist.
 .subckt mrl_latvbst_1 D GATE Q VDD VSS VDDC
 X0 VDD VDD x VSS sg13_lv_nmos ad=95f pd=0.88u as=95f ps=0.88u w=0.5u l=0.13u pre_layout=0
 X1 VDD x nq VSS sg13_lv_nmos ad=50f pd=0.8u as=50f ps=0.8u

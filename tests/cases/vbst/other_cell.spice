@@ -1,4 +1,6 @@
-* Test case of study/vbst/prepare.tcl: a netlist of another cell.
+* ------------------------------------------------------------------------
+* other_cell.spice    Netlist of another cell
+* ------------------------------------------------------------------------
 .subckt mrl_latst_1 D GATE Q VDD VSS VDDC
 X0 VDD VDD x VSS sg13_lv_nmos ad=95f pd=0.88u as=95f ps=0.88u w=0.5u l=0.13u pre_layout=0
 X1 VDD x nq VSS sg13_lv_nmos ad=50f pd=0.8u as=50f ps=0.8u

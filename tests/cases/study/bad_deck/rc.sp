@@ -1,4 +1,7 @@
 study runner test: a deck that includes a netlist that is not there, which must fail the run
+* ------------------------------------------------------------------------
+* rc.sp    Include of a missing netlist
+* ------------------------------------------------------------------------
 .include corner.inc
 .include no_such_cell.spice
 V1 in 0 {vdd}

@@ -1,4 +1,7 @@
 study runner test: a measure that never triggers, which must fail the run
+* ------------------------------------------------------------------------
+* rc.sp    Measure that never triggers
+* ------------------------------------------------------------------------
 .include corner.inc
 V1 in 0 0
 R1 in out 1k

@@ -1,2 +1,5 @@
-# Test case of the study runner: a prepare step that fails.
+# ------------------------------------------------------------------------
+# prepare.tcl    Prepare step that fails
+# ------------------------------------------------------------------------
+
 error "no variant can be written"

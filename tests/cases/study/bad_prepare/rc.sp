@@ -1,4 +1,7 @@
 study runner test: an RC step, whose 50% delay is R*C*ln 2 = 0.693 ns
+* ------------------------------------------------------------------------
+* rc.sp    RC step behind a failing prepare step
+* ------------------------------------------------------------------------
 .include corner.inc
 V1 in 0 pulse(0 {vdd} 1n 1p 1p 10n 20n)
 R1 in out 1k

@@ -1,4 +1,7 @@
-# Test case of the study runner: writes the resistor that rc.sp includes, 2 kOhm.
+# ------------------------------------------------------------------------
+# prepare.tcl    Resistor include for the prepared RC step
+# ------------------------------------------------------------------------
+
 set out [open r.inc w]
 puts $out "R1 in out 2k"
 close $out
