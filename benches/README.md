@@ -2,7 +2,7 @@
 
 ## 1. Function
 
-The benches are the ngspice decks of the specification's benches. signoff runs each deck as a [[bench]] of
+This folder holds the ngspice decks of the specification's benches. signoff runs each deck as a [[bench]] of
 signoff/mosretainlatch.toml on the extracted netlists, with the kit's models at each corner, and judges the
 figures that the deck prints as `name = number`. signoff supplies the models, the temperature, `vdd` and the
 cells, and it writes `set num_threads=1` into the start-up file of each run. The `.param vdd=1.2` of a deck is
@@ -22,8 +22,8 @@ The benches and the rows of signoff/mosretainlatch.limits.toml that they serve a
 
 ## 2. Figures
 
-Each figure that a built deck prints is given in the table below, with the row that binds it. The limits
-are those of the locked signoff/mosretainlatch.limits.toml. A figure with no row is printed for the log.
+Each figure that a built deck prints is given in the table below, with the row that binds it. The limit of
+each row is in the locked signoff/mosretainlatch.limits.toml. A figure with no row is printed for the log.
 
 | bench | figure | meaning | unit | row |
 |---|---|---|---|---|
