@@ -1,26 +1,21 @@
-# The library's Liberty, written at tt and ss from the cell descriptions in char/cells/ and the
-# built LEF: the header (units, thresholds, operating conditions, voltage map) and for each cell its
-# area, pg_pins, pins with direction and function, latch group and the retention and switch-cell
-# attributes. No timing, power or capacitance tables yet: they come from the characteriser (plan,
-# section 6).
-#
-#   tclsh char/liberty.tcl [-out DIR] [-lef DIR] [-cells DIR] [CELL ...]
-#
-# Writes DIR/tt/mrl.lib and DIR/ss/mrl.lib (default build/lib), for the given cells or every
-# description in char/cells. It fails, naming the cell, on a description that is no dict, an unknown
-# key, a pin with no direction, a function or enable that names an unknown pin, or a missing LEF.
+# ------------------------------------------------------------------------
+# liberty.tcl    Liberty writer for the tt and ss corners
+# ------------------------------------------------------------------------
 
 namespace eval liberty {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    # The corners of signoff/mosretainlatch.limits.toml, named as the kit's Liberty names them.
+    # These must match the corners of signoff/mosretainlatch.limits.toml. The names are those of the
+    # kit's Liberty.
     variable corners {
-        tt {name typ_1p20V_25C process 1 voltage 1.2 temperature 25}
-        ss {name slow_1p08V_125C process 1 voltage 1.08 temperature 125}
+        tt {name typ_1p20V_25C   process 1  voltage 1.2   temperature 25}
+        ss {name slow_1p08V_125C process 1  voltage 1.08  temperature 125}
     }
-    variable keys {pg_pins pins latch retention switch physical}
-    variable pg_types {primary_power primary_ground backup_power internal_power nwell}
+    variable keys       {pg_pins pins latch retention switch physical}
+    variable pg_types   {primary_power primary_ground backup_power internal_power nwell}
     variable directions {input output inout}
 }
+
+# -- Cell descriptions -----------------------------------------------------
 
 proc liberty::read_text {path} {
     set in [open $path r]
@@ -29,7 +24,7 @@ proc liberty::read_text {path} {
     return $text
 }
 
-# A description: the file's Tcl dict, its comment lines dropped, checked against the cell's rules.
+# Description as a checked dict
 proc liberty::read_description {path cell} {
     if {![file exists $path]} {
         error "$cell: no description $path"
@@ -53,7 +48,7 @@ proc liberty::read_description {path cell} {
     return $text
 }
 
-# The names in a Boolean function: every word that is not an operator or a constant.
+# Pin names in a function
 proc liberty::function_names {function} {
     set names {}
     foreach word [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $function] {
@@ -110,7 +105,8 @@ proc liberty::check_description {cell desc} {
     }
 }
 
-# The cell's area from its LEF: the SIZE of its MACRO, width times height.
+# -- LEF area --------------------------------------------------------------
+
 proc liberty::lef_area {path cell} {
     if {![file exists $path]} {
         error "$cell: no LEF $path"
@@ -122,7 +118,9 @@ proc liberty::lef_area {path cell} {
     return [expr {$w * $h}]
 }
 
-# The primary supply and ground of a cell, for its pins' related_power_pin and related_ground_pin.
+# -- Liberty text ----------------------------------------------------------
+
+# First pg_pin of a type
 proc liberty::primary {desc type} {
     dict for {pg attrs} [dict get $desc pg_pins] {
         if {[dict get $attrs pg_type] eq $type} {
@@ -143,6 +141,8 @@ proc liberty::cell_text {cell desc area} {
     if {[dict exists $desc retention]} {
         lappend lines "    retention_cell : \"[dict get $desc retention]\" ;"
     }
+
+    # Power and ground pins
     set nwell ""
     dict for {pg attrs} [dict get $desc pg_pins] {
         lappend lines "    pg_pin ($pg) \{" "      voltage_name : $pg ;" "      pg_type : [dict get $attrs pg_type] ;"
@@ -159,6 +159,8 @@ proc liberty::cell_text {cell desc area} {
         }
         lappend lines "    \}"
     }
+
+    # Related supplies, latch group
     set power [primary $desc primary_power]
     set ground [primary $desc primary_ground]
     if {[dict exists $desc latch]} {
@@ -167,6 +169,8 @@ proc liberty::cell_text {cell desc area} {
         lappend lines "    latch (\"$var\", \"${var}N\") \{" \
             "      enable : \"[dict get $latch enable]\" ;" "      data_in : \"[dict get $latch data_in]\" ;" "    \}"
     }
+
+    # Signal pins
     dict for {pin attrs} [dict get $desc pins] {
         lappend lines "    pin ($pin) \{" "      direction : [dict get $attrs direction] ;"
         if {[dict exists $attrs function]} {
@@ -237,6 +241,8 @@ proc liberty::library_text {corner cells} {
     join $lines \n
 }
 
+# -- Command line ----------------------------------------------------------
+
 proc liberty::main {argv} {
     variable root
     variable corners
@@ -253,17 +259,23 @@ proc liberty::main {argv} {
             default {lappend names $word}
         }
     }
+
+    # Every description unless cells are named
     if {$names eq ""} {
         set names [lsort [lmap path [glob -nocomplain -directory $dir *.tcl] {file rootname [file tail $path]}]]
     }
     if {$names eq ""} {
         error "no cell description in $dir"
     }
+
+    # Every cell is read before a file is written, to avoid a partial Liberty on a bad description.
     set cells {}
     foreach cell $names {
         set desc [read_description [file join $dir $cell.tcl] $cell]
         lappend cells $cell [cell_text $cell $desc [lef_area [file join $lef $cell.lef] $cell]]
     }
+
+    # One file a corner
     foreach corner [dict keys $corners] {
         file mkdir [file join $out $corner]
         set path [file join $out $corner mrl.lib]

@@ -1,14 +1,14 @@
-# char/liberty.tcl: writes the Liberty at tt and ss, with each cell's area from its LEF, and fails
-# naming the cell on a pin with no direction, a function or enable that names no pin, a garbled
-# description, an unknown key or a missing LEF.
+# ------------------------------------------------------------------------
+# liberty.test    Liberty writer tests
+# ------------------------------------------------------------------------
+
 package require tcltest 2.5
 
 namespace eval liberty_test {
     variable root $::mrl_root
     variable dir [tcltest::makeDirectory liberty_test]
 
-    # Write the Liberty of the given test cells; each cell's LEF is the one given, copied under its
-    # name. Return {status output}.
+    # Liberty of test cells, each on a renamed copy of one LEF
     proc write {cells {lef mrl_latref_1}} {
         variable root
         variable dir

@@ -1,13 +1,15 @@
-# mrl_latst_1: the Schmitt-trigger latch (cells/mrl_latst_1/README.md). A Liberty cell description, read
-# by char/liberty.tcl as a Tcl dict.
+# ------------------------------------------------------------------------
+# mrl_latst_1.tcl    Liberty description, Schmitt-trigger latch
+# ------------------------------------------------------------------------
+
 pg_pins {
-    VDD {pg_type primary_power}
-    VSS {pg_type primary_ground}
+    VDD  {pg_type primary_power}
+    VSS  {pg_type primary_ground}
     VDDC {pg_type nwell}
 }
 pins {
-    D {direction input}
+    D    {direction input}
     GATE {direction input}
-    Q {direction output function IQ}
+    Q    {direction output function IQ}
 }
 latch {variable IQ enable GATE data_in D}

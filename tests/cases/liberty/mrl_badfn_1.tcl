@@ -1,4 +1,7 @@
-# Test case of char/liberty.tcl: Q's function names CLK, which is no pin.
+# ------------------------------------------------------------------------
+# mrl_badfn_1.tcl    Liberty case, function names no pin
+# ------------------------------------------------------------------------
+
 pg_pins {
     VDD {pg_type primary_power}
     VSS {pg_type primary_ground}

@@ -1,4 +1,7 @@
-# Test case of char/liberty.tcl: a key the writer does not know (timing).
+# ------------------------------------------------------------------------
+# mrl_badkey_1.tcl    Liberty case, unknown key
+# ------------------------------------------------------------------------
+
 pg_pins {
     VDD {pg_type primary_power}
     VSS {pg_type primary_ground}

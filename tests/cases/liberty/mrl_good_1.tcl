@@ -1,12 +1,15 @@
-# Test case of char/liberty.tcl: a latch described as the library's latches are.
+# ------------------------------------------------------------------------
+# mrl_good_1.tcl    Liberty case, a well-formed latch
+# ------------------------------------------------------------------------
+
 pg_pins {
-    VDD {pg_type primary_power}
-    VSS {pg_type primary_ground}
+    VDD  {pg_type primary_power}
+    VSS  {pg_type primary_ground}
     VDDC {pg_type nwell}
 }
 pins {
-    D {direction input}
+    D    {direction input}
     GATE {direction input}
-    Q {direction output function IQ}
+    Q    {direction output function IQ}
 }
 latch {variable IQ enable GATE data_in D}

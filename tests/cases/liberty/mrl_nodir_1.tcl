@@ -1,11 +1,14 @@
-# Test case of char/liberty.tcl: pin GATE has no direction.
+# ------------------------------------------------------------------------
+# mrl_nodir_1.tcl    Liberty case, pin with no direction
+# ------------------------------------------------------------------------
+
 pg_pins {
     VDD {pg_type primary_power}
     VSS {pg_type primary_ground}
 }
 pins {
-    D {direction input}
+    D    {direction input}
     GATE {}
-    Q {direction output function IQ}
+    Q    {direction output function IQ}
 }
 latch {variable IQ enable GATE data_in D}
