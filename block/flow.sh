@@ -1,26 +1,21 @@
 #!/usr/bin/env bash
-# Runs OpenROAD-flow-scripts on a block of the mosretainlatch platform, stage by stage, into build/block.
-#   block/flow.sh [DESIGN_CONFIG]     (default block/config.mk; `make block` runs it)
-# Two stages of ORFS cannot run on a library with no buffer, and are given as copies of the stage before:
-# - 3_4_place_resized: resize.tcl runs repair_design, which stops at once with RSZ-0022 (no buffers found).
-#   The block keeps every instance of its netlist anyway (design review R-17), so the stage has nothing to do.
-# - 4_1_cts: clock_tree_synthesis stops at once with RSZ-0110 (no clock buffer candidates), even with no
-#   clock in the SDC. The block's SDC declares no clock (block/mrl_demo.sdc): there is no tree to build.
-# Every other stage is ORFS's own, called by its do- target, which runs the stage without make's checks of
-# what is out of date: with SYNTH_NETLIST_FILES, ORFS would otherwise rebuild from synthesis at each call.
+# ------------------------------------------------------------------------
+# flow.sh    ORFS stage by stage for an mrl block
+# ------------------------------------------------------------------------
+
 set -euo pipefail
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 config=$(realpath "${1:-$root/block/config.mk}")
 work=$root/build/block
 
+# Clear MAKEFLAGS to keep the project's -j away from ORFS. NUM_CORES sets OpenROAD's threads.
 orfs() {
-  # MAKEFLAGS is cleared so that the project's -j does not reach ORFS; NUM_CORES sets OpenROAD's threads.
   MAKEFLAGS= make --no-print-directory -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$config" \
     PLATFORM_DIR="$root/platform/mrl" WORK_HOME="$work" NUM_CORES="$(nproc)" "$@"
 }
 
-# A stage that ORFS cannot run here: its result is the stage before, copied.
+# Stage result copied from the stage before
 pass_on() {
   local from=$1 to=$2
   echo "flow.sh: $to is $from, copied (no buffer in the library)"
@@ -31,6 +26,9 @@ rm -rf "$work"
 mkdir -p "$work"
 results=$(orfs -s print-RESULTS_DIR | sed -n 's/^RESULTS_DIR: //p')
 
+# The do- targets skip make's out-of-date checks, which with SYNTH_NETLIST_FILES would rerun every stage
+# from synthesis. Resize and CTS stop at once with no buffer (RSZ-0022, RSZ-0110), so each is passed on
+# as a copy of the stage before.
 orfs synth
 orfs do-floorplan
 orfs do-3_1_place_gp_skip_io do-3_2_place_iop do-3_3_place_gp
@@ -43,6 +41,6 @@ orfs do-route
 orfs do-finish
 orfs do-gds
 
-# The results that signoff's routed check and the picture read.
+# Results for signoff and the picture
 cp "$results/6_final.odb" "$results/6_final.gds" "$results/6_final.def" "$work/"
 echo "flow.sh: $work/6_final.odb, 6_final.gds"

@@ -1,6 +1,8 @@
-# Keep the header control SLEEP (design review R-3): run as PRE_GLOBAL_PLACE_TCL, once pdngen has joined
-# the headers' SLEEP pins to it (ODB joins no pin to a dont_touch net) and before any step could buffer it.
+# ------------------------------------------------------------------------
+# keep_sleep.tcl    dont_touch on the header control SLEEP
+# ------------------------------------------------------------------------
 
+# Run only after pdngen has joined the headers to SLEEP, because ODB joins no pin to a dont_touch net.
 proc keep_sleep {} {
   set net [get_nets SLEEP]
   set_dont_touch $net

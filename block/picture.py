@@ -1,7 +1,7 @@
-# A picture of the routed block, drawn by KLayout in batch:
-#   klayout -zz -r block/picture.py -rd gds=GDS -rd lyp=LYP -rd out=PNG
-# gds: the block's final GDS; lyp: the kit's layer properties; out: the PNG to write.
-# Every level of the hierarchy is drawn in the kit's colours, without text, 900 pixels wide.
+# ------------------------------------------------------------------------
+# picture.py    picture of the routed block
+# ------------------------------------------------------------------------
+
 import pya
 
 WIDTH = 900

@@ -1,13 +1,6 @@
-# The block flow's check of the sleep nets (design review R-3): every driver of the block's SLEEP and
-# SLEEP_B nets, of each header's gate (mrl_hdrsw_1/SLEEP) and of each retention latch's SLEEP_B must
-# be a block pin or the output of a cell powered from VDDC. A VDD-powered cell there loses its supply
-# when the headers turn VDD off, and the header gates or SLEEP_B float.
-#
-#   MRL_ODB=build/block/.../6_final.odb openroad -no_init -no_splash -exit block/sleep_drivers.tcl
-#
-# A cell's output is powered from VDDC when its description in char/cells/ gives that pin
-# `power VDDC`. It prints one line a net and exits 1 on any bad or missing driver, a missing block pin
-# SLEEP or SLEEP_B, an unconnected gate, or a database that is missing or cannot be read.
+# ------------------------------------------------------------------------
+# sleep_drivers.tcl    drivers of the sleep nets
+# ------------------------------------------------------------------------
 
 set mrl_root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $mrl_root char liberty.tcl]
@@ -17,13 +10,15 @@ namespace eval sleep {
     variable problems {}
 }
 
+# -- Checks ----------------------------------------------------------------
+
 proc sleep::problem {text} {
     variable problems
     lappend problems $text
     puts "sleep_drivers: FAIL $text"
 }
 
-# The masters whose output pins are powered from VDDC, from the cell descriptions.
+# Outputs whose description says power VDDC
 proc sleep::vddc_outputs {} {
     variable root
     set found {}
@@ -40,7 +35,7 @@ proc sleep::vddc_outputs {} {
     return $found
 }
 
-# Check the drivers of one net; what names where the net was found.
+# Drivers of one net
 proc sleep::check_net {net what allowed} {
     set drivers {}
     foreach bterm [$net getBTerms] {
@@ -70,6 +65,8 @@ proc sleep::check_net {net what allowed} {
     }
 }
 
+# -- Main ------------------------------------------------------------------
+
 proc sleep::main {} {
     variable problems
     if {![info exists ::env(MRL_ODB)] || $::env(MRL_ODB) eq ""} {
@@ -85,13 +82,15 @@ proc sleep::main {} {
         problem "cannot read $odb: $message"
         return
     }
+
     set block [ord::get_db_block]
     if {$block eq "NULL" || $block eq ""} {
         problem "$odb holds no block"
         return
     }
     set allowed [vddc_outputs]
-    # Each net once, with where it was found.
+
+    # Each net once, with where it was found
     set nets [dict create]
     foreach name {SLEEP SLEEP_B} {
         set bterm [$block findBTerm $name]
@@ -114,6 +113,7 @@ proc sleep::main {} {
         }
         dict lappend nets [$net getName] "$master/$pin"
     }
+
     dict for {name whats} $nets {
         check_net [$block findNet $name] [join [lsort -unique $whats] {, }] $allowed
     }

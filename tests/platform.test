@@ -1,13 +1,13 @@
-# platform/mrl: the tap step holds its pitch (ties at most 36 um apart and 18 um from a row's end,
-# template/README.md) and fails just past it; the VDDC blockage covers every placed cell's band in every
-# orientation and fails on a band outside it. Each case is a small database of bare rows that
-# tests/cases/platform/*.tcl builds with OpenROAD from the committed LEF.
+# ------------------------------------------------------------------------
+# platform.test    tap and VDDC blockage step tests
+# ------------------------------------------------------------------------
+
 package require tcltest 2.5
 
 namespace eval platform_test {
     variable root $::mrl_root
 
-    # Run a case script from the project's root; return {status output}.
+    # Case script run from the root
     proc run {script case} {
         variable root
         set here [pwd]

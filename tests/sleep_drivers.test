@@ -1,7 +1,7 @@
-# block/sleep_drivers.tcl: passes when the sleep nets are driven from block pins, and fails on a
-# VDD-powered cell inserted on SLEEP or SLEEP_B, on a gate that nothing drives, and on a missing or
-# unreadable database (design review R-3). Each case is a small database that
-# tests/cases/sleep/make_db.tcl writes with OpenROAD from the committed LEF.
+# ------------------------------------------------------------------------
+# sleep_drivers.test    sleep net driver check tests
+# ------------------------------------------------------------------------
+
 package require tcltest 2.5
 
 namespace eval sleep_test {
@@ -12,7 +12,7 @@ namespace eval sleep_test {
         exec env {*}$args openroad -no_init -no_splash -exit $script 2>@1
     }
 
-    # Write the case's database; return its path.
+    # Case database
     proc make_db {case} {
         variable root
         variable dir
@@ -22,7 +22,7 @@ namespace eval sleep_test {
         return $odb
     }
 
-    # Run the check on a database; return {status output}.
+    # Check of one database
     proc check {odb} {
         variable root
         set status [catch {openroad [file join $root block sleep_drivers.tcl] MRL_ODB=$odb} output]

@@ -1,8 +1,6 @@
-# VDDC, VDD and VSS are each one connected net (plan, section 9; design review R-4): run as
-# POST_FINAL_REPORT_TCL, once the fill cells close every row's VDDC band and global_connect has joined
-# their supply pins. check_power_grid stops the stage (PSM-0069) on a shape or an instance pin that is
-# not connected to the rest of its net.
-# VDD is the switched supply: no pin of the block carries it, so its check needs no terminal.
+# ------------------------------------------------------------------------
+# check_supplies.tcl    supply connectivity check
+# ------------------------------------------------------------------------
 
 proc check_supply {net need_terminal} {
   set report [file join $::env(REPORTS_DIR) "6_supply_$net.rpt"]
@@ -13,7 +11,9 @@ proc check_supply {net need_terminal} {
   }
 }
 
+# Run only after the fill, because the VDDC band is open in every gap before it. VDD has no block pin,
+# so its check needs no terminal.
 check_supply VDDC 1
-check_supply VSS 1
-check_supply VDD 0
+check_supply VSS  1
+check_supply VDD  0
 puts "check_supplies.tcl: VDDC, VSS and VDD are each one connected net"

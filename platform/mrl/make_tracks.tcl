@@ -1,2 +1,5 @@
-# Routing tracks: the template's grid (template/tracks.tcl, template/README.md "Tracks file").
+# ------------------------------------------------------------------------
+# make_tracks.tcl    routing tracks of the template
+# ------------------------------------------------------------------------
+
 source [file join $::env(PLATFORM_DIR) .. .. template tracks.tcl]

@@ -1,23 +1,20 @@
-# Well taps: mrl_tap_1 in every row of mrl_site, so that every diffusion lies within the kit's 20 um of a
-# tie (LU.a, LU.b). template/README.md ("Tap pitch against LU.a and LU.b"): taps at most 36 um apart, tie
-# centre to tie centre, and the first and last within 18 um of the row's ends.
-# Run as POST_PDN_TCL, after pdngen has placed its headers (FIRM): a tap that a header would cover moves
-# to the nearest free sites here, and the pitch is checked after the move.
-# First, an end cap (ENDCAP_CELL_NAME, mrl_fill_1) on the first and the last site of every row: a cell
-# keeps its P+ Activ only half of Act.b (0.105 um) from its side, and its NWell and pSD end there, so a
-# cell at a row's end would break NW.c (0.31 um) and pSD.c (0.18 um). The fill carries both on for 0.48 um.
-# signoff's drc checks each cell between taps for the same reason.
+# ------------------------------------------------------------------------
+# tapcell.tcl    end caps and well taps after pdngen
+# ------------------------------------------------------------------------
 
+# Tie spacing limits of LU.a and LU.b (um)
 namespace eval mrl_tap {
   variable pitch_um 36.0
-  variable end_um 18.0
+  variable end_um   18.0
 }
+
+# -- Placement -------------------------------------------------------------
 
 proc mrl_tap::um {dbu} {
   return [expr {$dbu / double([[ord::get_db_block] getDbUnitsPerMicron])}]
 }
 
-# Placed instances (headers, taps placed before) that cover part of box {x0 y0 x1 y1} in dbu.
+# Any placed instance over a box (dbu)
 proc mrl_tap::covered {x0 y0 x1 y1} {
   foreach inst [[ord::get_db_block] getInsts] {
     if {![$inst isPlaced]} {
@@ -31,8 +28,7 @@ proc mrl_tap::covered {x0 y0 x1 y1} {
   return 0
 }
 
-# The tap origins of a row in dbu: n taps, n the least with row width / n <= pitch, each centred in its
-# share of the row and snapped to the site grid; a covered place moves to the nearest free one.
+# Tap origins of a row (dbu)
 proc mrl_tap::places {row master} {
   variable pitch_um
   set box [$row getBBox]
@@ -50,6 +46,7 @@ proc mrl_tap::places {row master} {
   return $xs
 }
 
+# Nearest free site to x
 proc mrl_tap::free_place {x lo hi site w y0 y1} {
   for {set step 0} {$step * $site <= $hi - $lo} {incr step} {
     foreach cand [list [expr {$x - $step * $site}] [expr {$x + $step * $site}]] {
@@ -61,7 +58,7 @@ proc mrl_tap::free_place {x lo hi site w y0 y1} {
   error "tapcell.tcl: no free place for a tap near x = [um $x] um"
 }
 
-# The pitch check of template/README.md on the tie centres of one row.
+# Pitch check of one row
 proc mrl_tap::check_row {row centres} {
   variable pitch_um
   variable end_um
@@ -76,8 +73,10 @@ proc mrl_tap::check_row {row centres} {
   }
 }
 
-# An end cap on the first and the last site of every row of mrl_site, FIRM, in the row's orientation,
-# unless a placed instance (a header) covers that place already.
+# -- Insertion -------------------------------------------------------------
+
+# A cell at a row's end would break NW.c and pSD.c, because its NWell and pSD end at its side. Place
+# an end cap on both end sites of every row that no header covers.
 proc mrl_tap::endcaps {master_name} {
   set block [ord::get_db_block]
   set master [[ord::get_db] findMaster $master_name]
@@ -132,7 +131,7 @@ proc mrl_tap::insert {master_name} {
   return $count
 }
 
+# End caps first, then taps, then their supply pins
 puts "tapcell.tcl: inserted [mrl_tap::endcaps $::env(ENDCAP_CELL_NAME)] $::env(ENDCAP_CELL_NAME) as end caps"
 puts "tapcell.tcl: inserted [mrl_tap::insert $::env(TAP_CELL_NAME)] $::env(TAP_CELL_NAME)"
-# The taps' supply pins, by the rules of supplies.tcl.
 global_connect

@@ -1,13 +1,12 @@
-# A Metal2 routing blockage over each row's VDDC band, before global routing (design review R-5).
-# Fill cells come after routing (5_3_fillcell) and close the band in every gap; with the blockage no
-# router wire lies there for the fill's Metal2 to short. Over placed cells the band is their own VDDC pin.
-# Band: Metal2, vddc_w tall, centred vddc_y above the lower edge of an N row (template/mrl.tcl); a
-# flipped row (MX, FS in DEF) holds it site_h - vddc_y above its lower edge. mrl_hdrsw_1 spans a row
-# pair, N then FS, and its two bands are those of the two rows it covers, so the rows of mrl_site alone
-# set every blockage.
+# ------------------------------------------------------------------------
+# vddc_blockage.tcl    Metal2 blockage over the VDDC bands
+# ------------------------------------------------------------------------
+
 source [file join $::env(PLATFORM_DIR) .. .. template mrl.tcl]
 
-# The band's lower and upper edge in dbu, for a row of mrl_site.
+# -- Blockages -------------------------------------------------------------
+
+# Band edges of a row (dbu)
 proc vddc_band {row} {
   set dbu [[ord::get_db_block] getDbUnitsPerMicron]
   set y0 [[$row getBBox] yMin]
@@ -19,6 +18,8 @@ proc vddc_band {row} {
   return [list [expr {$y0 + round(($centre - $half) * $dbu)}] [expr {$y0 + round(($centre + $half) * $dbu)}]]
 }
 
+# Rows of mrl_site only. The header's two bands are those of the row pair it spans, so the rows of
+# mrl_site_2 add no blockage.
 proc block_vddc_bands {} {
   set block [ord::get_db_block]
   set layer [[[ord::get_db] getTech] findLayer Metal2]
@@ -35,8 +36,10 @@ proc block_vddc_bands {} {
   return $count
 }
 
-# The Metal2 shapes of an instance's VDDC pin, as {x0 y0 x1 y1} in the block's dbu. Rows hold cells in
-# R0 (N) and MX (FS), and detailed placement may mirror them in x: MY (FN) and R180 (S).
+# -- Check -----------------------------------------------------------------
+
+# Metal2 shapes of a VDDC pin (dbu). Detailed placement may mirror cells in x, so MY (FN) and R180 (S)
+# occur besides the rows' R0 (N) and MX (FS).
 proc vddc_shapes {inst} {
   set mterm [[$inst getMaster] findMTerm VDDC]
   if {$mterm eq "NULL"} {
@@ -73,7 +76,7 @@ proc vddc_shapes {inst} {
   return $shapes
 }
 
-# Every placed cell's VDDC band, the header's two included, lies within one of the blockages.
+# Every VDDC band within a blockage
 proc check_bands_covered {} {
   set block [ord::get_db_block]
   set blockages {}

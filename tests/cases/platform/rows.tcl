@@ -1,5 +1,8 @@
-# Test cases of platform/mrl: a block of bare rows of the library's sites, for tapcell.tcl and
-# vddc_blockage.tcl. Sourced by tap_case.tcl and blockage_case.tcl; run from the project's root.
+# ------------------------------------------------------------------------
+# rows.tcl    bare rows of the library sites
+# ------------------------------------------------------------------------
+
+# Case scripts run from the root
 set root [pwd]
 read_lef $::env(FLOW_HOME)/platforms/ihp-sg13g2/lef/sg13g2_tech.lef
 read_lef [file join $root template mrl_site.lef]
@@ -7,6 +10,7 @@ read_lef [file join $root template mrl_site_2.lef]
 foreach lef [glob -directory [file join $root lef] mrl_*.lef] {
     read_lef $lef
 }
+
 set db [ord::get_db]
 set block [odb::dbBlock_create [odb::dbChip_create $db [$db getTech]] platform_case]
 set dbu [$block getDbUnitsPerMicron]
@@ -15,7 +19,7 @@ proc dbu {um} {
     return [expr {round($um * $::dbu)}]
 }
 
-# The site of that name, from whichever LEF library holds it.
+# Site from any LEF library
 proc site {name} {
     foreach lib [[ord::get_db] getLibs] {
         set site [$lib findSite $name]
@@ -26,13 +30,13 @@ proc site {name} {
     error "no site $name"
 }
 
-# A row of n sites of mrl_site at y, orient R0 (N) or MX (FS).
+# Row of mrl_site
 proc row {name y n orient} {
     set site [site mrl_site]
     odb::dbRow_create $::block $name $site 0 [dbu $y] $orient HORIZONTAL $n [$site getWidth]
 }
 
-# A placed instance of master at (x, y) um.
+# Placed instance, position in um
 proc place {master name x y orient} {
     set inst [odb::dbInst_create $::block [[ord::get_db] findMaster $master] $name]
     $inst setOrient $orient
