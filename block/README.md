@@ -1,4 +1,4 @@
-# block: demo block mrl_demo
+# Demo block mrl_demo
 
 ## 1. Function
 

@@ -1,4 +1,4 @@
-# char: Liberty writer
+# Liberty writer
 
 ## 1. Function
 

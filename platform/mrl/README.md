@@ -1,4 +1,4 @@
-# platform/mrl: OpenROAD-flow-scripts platform
+# Platform mrl
 
 ## 1. Function
 
