@@ -1,6 +1,6 @@
 mosretainlatch bootstrap: the rise of X while NQ of mrl_latvbst_1 goes from low to high
 * ------------------------------------------------------------------------
-* bootstrap.sp    Bootstrap of X in mrl_latvbst_1
+* bootstrap.sp    bootstrap of X in mrl_latvbst_1
 * ------------------------------------------------------------------------
 
 * Stand-alone default, which signoff overrides at each corner

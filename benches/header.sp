@@ -1,6 +1,6 @@
 mosretainlatch header: the header switch mrl_hdrsw_1's drop, leakage and wake-up
 * ------------------------------------------------------------------------
-* header.sp    Drop, leakage and wake-up of mrl_hdrsw_1
+* header.sp    drop, leakage and wake-up of mrl_hdrsw_1
 * ------------------------------------------------------------------------
 
 * Stand-alone default, which signoff overrides at each corner

@@ -1,6 +1,6 @@
 mosretainlatch hold: static hold of each latch in latch mode
 * ------------------------------------------------------------------------
-* hold.sp    Static hold of the four latches
+* hold.sp    static hold of the four latches
 * ------------------------------------------------------------------------
 
 * Stand-alone default, which signoff overrides at each corner

@@ -1,6 +1,6 @@
 mosretainlatch retention: mrl_rlatvbst_1 keeps its state through a VDD-off sequence of mrl_hdrsw_1
 * ------------------------------------------------------------------------
-* retention.sp    Retention of mrl_rlatvbst_1 through VDD off
+* retention.sp    retention of mrl_rlatvbst_1 through VDD off
 * ------------------------------------------------------------------------
 
 * Stand-alone default, which signoff overrides at each corner

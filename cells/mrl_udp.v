@@ -1,5 +1,5 @@
 // ------------------------------------------------------------------------
-// mrl_udp.v    Latch primitive shared by the cell models
+// mrl_udp.v    latch primitive shared by the cell models
 // ------------------------------------------------------------------------
 
 // Guard, so that several models can be read in one run.

@@ -199,7 +199,7 @@ for none, and the test or run that covers it with its state. Figures are those o
        values.
      - High, because retention, the library's purpose, would go unchecked.
      - After SLEEP rises, a bench switch pulls VDD below 50 mV for the whole hold time, and the bench fails
-       when VDD was not below 50 mV (benches/README.md).
+       when VDD was not below 50 mV (benches/README.md, section 3.3).
      - Shown in the CI run: kept = 1 at tt and ss with VDD below 50 mV (highest 0.011 mV at tt, 0.021 mV at
        ss). tests/retention.test gives kept = 0 for a keeper wired to VDD, kept = 0 with VDD held at 60 mV
        and kept = 1 with VDD held at 40 mV, both values read back in each. tests/benches.test (benches-15)

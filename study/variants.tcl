@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------
-# variants.tcl    Variants of an extracted netlist for studies
+# variants.tcl    variants of an extracted netlist for studies
 # ------------------------------------------------------------------------
 
 namespace eval variants {}

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------
-# benches.test    Bench deck arithmetic on behavioural stand-ins
+# benches.test    bench deck arithmetic on behavioural stand-ins
 # ------------------------------------------------------------------------
 
 package require tcltest 2.5

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------
-# retention.test    Retention bench on patched copies of the project
+# retention.test    retention bench on patched copies of the project
 # ------------------------------------------------------------------------
 
 package require tcltest 2.5

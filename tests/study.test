@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------
-# study.test    Study runner and latch study preparation
+# study.test    study runner and latch study preparation
 # ------------------------------------------------------------------------
 
 package require tcltest 2.5

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------
-# vbst_variants.test    Netlist variants of the VB-ST and retention studies
+# vbst_variants.test    netlist variants of the VB-ST and retention studies
 # ------------------------------------------------------------------------
 
 package require tcltest 2.5

@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------
-* mrl_fill_1.spice    Filler schematic, no devices
+* mrl_fill_1.spice    filler schematic, no devices
 * ------------------------------------------------------------------------
 
 .subckt mrl_fill_1 VDD VSS VDDC

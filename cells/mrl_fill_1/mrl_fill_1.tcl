@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------
-# mrl_fill_1.tcl    One-site filler layout
+# mrl_fill_1.tcl    one-site filler layout
 # ------------------------------------------------------------------------
 source [file join [file dirname [info script]] .. .. magic mrl.tcl]
 

@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------
-* mrl_hdrsw_1.spice    Header power switch schematic
+* mrl_hdrsw_1.spice    header power switch schematic
 * ------------------------------------------------------------------------
 
 .subckt mrl_hdrsw_1 SLEEP VDD VSS VDDC

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------
-# mrl_hdrsw_1.tcl    Header power switch layout
+# mrl_hdrsw_1.tcl    header power switch layout
 # ------------------------------------------------------------------------
 source [file join [file dirname [info script]] .. .. magic mrl.tcl]
 

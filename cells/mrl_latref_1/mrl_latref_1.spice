@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------
-* mrl_latref_1.spice    Reference latch schematic
+* mrl_latref_1.spice    reference latch schematic
 * ------------------------------------------------------------------------
 
 * PMOS bodies are on VDDC, the NWell supply of the template, even where the

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------
-# mrl_latref_1.tcl    Reference latch layout
+# mrl_latref_1.tcl    reference latch layout
 # ------------------------------------------------------------------------
 source [file join [file dirname [info script]] .. .. magic mrl.tcl]
 

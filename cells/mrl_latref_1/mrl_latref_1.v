@@ -1,5 +1,5 @@
 // ------------------------------------------------------------------------
-// mrl_latref_1.v    Reference latch, Verilog model
+// mrl_latref_1.v    reference latch, Verilog model
 // ------------------------------------------------------------------------
 `timescale 1ns/10ps
 

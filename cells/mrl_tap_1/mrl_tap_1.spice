@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------
-* mrl_tap_1.spice    Well tap schematic, no devices
+* mrl_tap_1.spice    well tap schematic, no devices
 * ------------------------------------------------------------------------
 
 .subckt mrl_tap_1 VDD VSS VDDC

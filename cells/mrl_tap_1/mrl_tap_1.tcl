@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------
-# mrl_tap_1.tcl    Well tap layout
+# mrl_tap_1.tcl    well tap layout
 # ------------------------------------------------------------------------
 source [file join [file dirname [info script]] .. .. magic mrl.tcl]
 

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------
-# prepare.tcl    Latch study device under test
+# prepare.tcl    latch study device under test
 # ------------------------------------------------------------------------
 
 # One latch netlist in the run folder

@@ -1,6 +1,6 @@
 latch transient: Q follows D while GATE = 1, holds while GATE = 0
 * ------------------------------------------------------------------------
-* tran.sp    Latch transient, transparent and holding
+* tran.sp    latch transient, transparent and holding
 * ------------------------------------------------------------------------
 .include corner.inc
 .include dut.inc

@@ -1,6 +1,6 @@
 latch switching threshold of I1 and transfer of D to Q, GATE = 1, D rising and falling
 * ------------------------------------------------------------------------
-* vm.sp    Switching threshold of I1, D ramped both ways
+* vm.sp    switching threshold of I1, D ramped both ways
 * ------------------------------------------------------------------------
 .include corner.inc
 .include dut.inc

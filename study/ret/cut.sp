@@ -1,6 +1,6 @@
 mrl_rlatvbst_1 study: the keeper's VDDC current while retained, with and without MPC's cut
 * ------------------------------------------------------------------------
-* cut.sp    Retained VDDC current, ret_cut against ret_nocut
+* cut.sp    retained VDDC current, ret_cut against ret_nocut
 * ------------------------------------------------------------------------
 * The transparent run is in rise.sp, because with both in one deck op needed gmin stepping and left
 * the state with NQ high for the one with NQ low.

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------
-# prepare.tcl    Retention study variants of mrl_rlatvbst_1
+# prepare.tcl    retention study variants of mrl_rlatvbst_1
 # ------------------------------------------------------------------------
 
 source [file join [file dirname [file normalize [info script]]] .. variants.tcl]

@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------
-* boost_stub.spice    Behavioural stand-in for mrl_latvbst_1
+* boost_stub.spice    behavioural stand-in for mrl_latvbst_1
 * ------------------------------------------------------------------------
 * Tests replace NQF, X0 and K with numbers in a copy of this file.
 .subckt mrl_latvbst_1 D GATE Q VDD VSS VDDC

@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------
-* latch_stub.spice    Behavioural stand-in for a latch cell
+* latch_stub.spice    behavioural stand-in for a latch cell
 * ------------------------------------------------------------------------
 * Tests replace CELL, EXTRA, Q1, Q0, I1 and I0 in a copy of this file. EXTRA is SLEEP_B for the
 * retention latch and empty for the others.

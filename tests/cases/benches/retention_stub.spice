@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------
-* retention_stub.spice    Stand-ins for mrl_rlatvbst_1 and mrl_hdrsw_1
+* retention_stub.spice    stand-ins for mrl_rlatvbst_1 and mrl_hdrsw_1
 * ------------------------------------------------------------------------
 * Tests replace LOSE, QON, IA, IB, RON and STUCK with numbers in a copy of this file.
 .subckt mrl_rlatvbst_1 D GATE SLEEP_B Q VDD VSS VDDC

@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------
-* no_m2.spice    No device of M2 size, M2 drawn at L 0.13 um
+* no_m2.spice    no device of M2 size, M2 at L 0.13 um
 * ------------------------------------------------------------------------
 .subckt mrl_rlatvbst_1 D GATE SLEEP_B Q VDD VSS VDDC
 X0 VDDC VDDC x VSS sg13_lv_nmos ad=95f pd=0.88u as=95f ps=0.88u w=0.5u l=0.13u pre_layout=0

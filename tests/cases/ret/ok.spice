@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------
-* ok.spice    Keeper devices of mrl_rlatvbst_1 as Magic extracts them
+* ok.spice    keeper devices of mrl_rlatvbst_1 as Magic extracts them
 * ------------------------------------------------------------------------
 * Devices are renumbered and inner nets are lower case, as in an extracted netlist.
 .subckt mrl_rlatvbst_1 D GATE SLEEP_B Q VDD VSS VDDC

@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------
-* no_m3.spice    No device of M3 size, M3 drawn at L 0.13 um
+* no_m3.spice    no device of M3 size, M3 at L 0.13 um
 * ------------------------------------------------------------------------
 .subckt mrl_latvbst_1 D GATE Q VDD VSS VDDC
 X0 VDD VDD x VSS sg13_lv_nmos ad=95f pd=0.88u as=95f ps=0.88u w=0.5u l=0.13u pre_layout=0

@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------
-* other_cell.spice    Netlist of another cell
+* other_cell.spice    netlist of another cell
 * ------------------------------------------------------------------------
 .subckt mrl_latst_1 D GATE Q VDD VSS VDDC
 X0 VDD VDD x VSS sg13_lv_nmos ad=95f pd=0.88u as=95f ps=0.88u w=0.5u l=0.13u pre_layout=0

@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------
-* two_m3.spice    Two devices of M3 size, M5 at L 0.50 um
+* two_m3.spice    two devices of M3 size
 * ------------------------------------------------------------------------
 .subckt mrl_latvbst_1 D GATE Q VDD VSS VDDC
 X0 VDD VDD x VSS sg13_lv_nmos ad=95f pd=0.88u as=95f ps=0.88u w=0.5u l=0.13u pre_layout=0

@@ -1,6 +1,6 @@
 study runner test: a deck that includes a netlist that is not there, which must fail the run
 * ------------------------------------------------------------------------
-* rc.sp    Include of a missing netlist
+* rc.sp    include of a missing netlist
 * ------------------------------------------------------------------------
 .include corner.inc
 .include no_such_cell.spice

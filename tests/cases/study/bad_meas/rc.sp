@@ -1,6 +1,6 @@
 study runner test: a measure that never triggers, which must fail the run
 * ------------------------------------------------------------------------
-* rc.sp    Measure that never triggers
+* rc.sp    measure that never triggers
 * ------------------------------------------------------------------------
 .include corner.inc
 V1 in 0 0

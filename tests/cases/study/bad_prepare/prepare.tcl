@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------
-# prepare.tcl    Prepare step that fails
+# prepare.tcl    prepare step that fails
 # ------------------------------------------------------------------------
 
 error "no variant can be written"

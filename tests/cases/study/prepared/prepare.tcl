@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------
-# prepare.tcl    Resistor include for the prepared RC step
+# prepare.tcl    resistor include for the prepared RC step
 # ------------------------------------------------------------------------
 
 set out [open r.inc w]

@@ -80,16 +80,16 @@ The folders of the project are listed below.
 | folder | contents |
 |---|---|
 | `template/` | the template's numbers (mrl.tcl), the two site LEFs, the track file and the template document |
-| `magic/` | the drawing procedures (mrl.tcl), the batch runner and implants.py, which writes the pSD band |
+| `magic/` | the drawing procedures (mrl.tcl), the batch runner and implants.py, which writes the pSD band (README) |
 | `cells/CELL/` | CELL.spice (schematic), CELL.tcl (layout script), CELL.v (Verilog model, where the cell has logic) and README.md (datasheet) |
 | `cells/mrl_udp.v` | the UDP mrl_latch, which the latches' models include |
 | `benches/` | the ngspice decks of the specification's benches and their rules (README) |
-| `study/` | the study decks and their runner (`tclsh study/run.tcl STUDY CELL...`): latch/, vbst/ and ret/ |
+| `study/` | the study decks latch/, vbst/ and ret/, and their runner (README) |
 | `char/` | the Liberty writer (liberty.tcl), the cells' descriptions (cells/) and the rule for a latch's constraints (README); the characteriser of its tables is not built |
 | `lef/` | the committed LEF, written by `make views` |
 | `platform/mrl/` | the library as a platform of OpenROAD-flow-scripts: views, tracks, power grid with the header switches, taps, VDDC band blockage and supply checks |
 | `block/` | the demo block: structural netlist, SDC, ORFS configuration, flow script and picture script |
 | `signoff/` | mosretainlatch.toml, the locked limits and the pending list |
-| `tests/` | tcltest files (`tclsh tests/all.tcl`), cases/, fixtures/ and faults/ |
+| `tests/` | tcltest files (`tclsh tests/all.tcl`), cases/ and faults/ (README) |
 | `doc/` | the review table (design_review.rst), the CI budget (budget.md) and the block's picture |
 | `.ci/` | run (CI) and tools (the tool check) |

@@ -385,9 +385,10 @@ devices, and the project has not held X's peak against the kit's reliability lim
 
 The cell has the following views besides its layout and schematic.
 
-- The Verilog model `cells/mrl_latvbst_1/mrl_latvbst_1.v` gives the function in the project's UDP `mrl_latch`,
-  with no delays. The characteriser's Liberty will give them ("mosretainlatch: design review of the plan",
-  R-13).
+- The Verilog model `cells/mrl_latvbst_1/mrl_latvbst_1.v` gives the function in the project's UDP `mrl_latch`
+  (`cells/mrl_udp.v`), with no delays and no power pins. The characteriser's Liberty will give the delays
+  ("mosretainlatch: design review of the plan", R-13). The model includes `../mrl_udp.v`, so a simulator needs
+  the cell's folder on its include path (`-I cells/mrl_latvbst_1`, as signoff's logic check gives it).
 - The Liberty description `char/cells/mrl_latvbst_1.tcl` is written at tt and ss by `char/liberty.tcl`. It has
   no tables yet.
 

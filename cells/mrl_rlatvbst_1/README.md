@@ -338,8 +338,10 @@ under X, and signoff does not check voltages across devices.
 The cell has the following views besides its layout and schematic.
 
 - The Verilog model `cells/mrl_rlatvbst_1/mrl_rlatvbst_1.v` gives the function in the project's UDP
-  `mrl_latch`, with no delays. The characteriser's Liberty will give them ("mosretainlatch: design review of the
-  plan", R-13).
+  `mrl_latch` (`cells/mrl_udp.v`), with no delays and no power pins. Q follows D while GATE = 1 and
+  SLEEP_B = 1 and holds otherwise, because the enable is GATE & SLEEP_B, as the cell's NAND and inverter on
+  VDDC make it. The characteriser's Liberty will give the delays ("mosretainlatch: design review of the plan",
+  R-13). A simulator needs the cell's folder on its include path (`-I cells/mrl_rlatvbst_1`).
 - The Liberty description `char/cells/mrl_rlatvbst_1.tcl` is written at tt and ss by `char/liberty.tcl`. It has
   no tables yet.
 
