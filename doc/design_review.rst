@@ -235,7 +235,7 @@ The runs that the table names are the following.
    * - CI run of 7ab2aa8
      - `bash .ci/run` on a clean clone of commit 7ab2aa8 with an empty HOME, 96 s on 8 cores
    * - CI run of the style repair's landing
-     - `bash .ci/run` on a clean clone of main with an empty HOME and the shared folder beside it
-       (doc/budget.md names the commit)
+     - `bash .ci/run` on a clean clone of commit 9ebd9be with an empty HOME and the shared folder beside
+       it, 103 s on 8 cores (doc/budget.md, section 2.7)
    * - study/ret
      - `tclsh study/run.tcl ret mrl_rlatvbst_1` at tt, on the extracted netlist

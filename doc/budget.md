@@ -11,14 +11,14 @@ The plan's budget for each step is given below beside the latest measured wall t
 
 | step | budget (CPU-min) | latest wall (s) | section |
 |---|---|---|---|
-| tools | - | 1 | 2.6 |
-| tests | 2 | 44 | 2.6 |
-| cells, LEF, extract, lib | 3 | 4 | 2.5 |
+| tools | - | 1 | 2.7 |
+| tests | 2 | 44 | 2.7 |
+| cells, LEF, extract, lib | 3 | 4 | 2.7 |
 | characterisation | 42 | not built | |
-| block | 5 | 50 | 2.5 |
-| signoff | 30 | 50 | 2.5 |
+| block | 5 | 53 | 2.7 |
+| signoff | 30 | 48 | 2.7 |
 | Monte Carlo | 4 | not built | |
-| total | 86 | 109 | 2.6 |
+| total | 86 | 103 | 2.7 |
 
 ## 2. Measured runs
 
@@ -99,3 +99,17 @@ The block step alone, run by `make block`, took 47 s of wall time and 69.6 s of 
 `time bash .ci/run` took 108.7 s of wall time and 365.6 s of CPU (338.7 s user, 26.9 s system),
 6.1 CPU-minutes. The tests step ran 209 tests in 44 s, because tests/retention.test runs the retention bench
 on four patched copies (about 6 s each). The other steps took the times of section 2.5.
+
+### 2.7 House style and the new lock (commit 9ebd9be)
+
+`bash .ci/run` on a clean clone beside the shared folder took 103 s of wall time. The steps took the wall
+times below, as CI and make print them. CPU was not measured in this run.
+
+| step | what runs | wall (s) |
+|---|---|---|
+| tools | `.ci/tools` | 1 |
+| tests | `tclsh tests/all.tcl`, 209 tests, beside the cells and the block | 44 |
+| cells, LEF, extract, lib | Magic, 7 cells in parallel, `signoff extract` (3 s) and `char/liberty.tcl` | 4 |
+| block | `make block` | 53 |
+| signoff | as before, with the lock compared (faults 23 s, abutment 24 s, spec 18 s) | 48 |
+| total | `make test` | 102 |
