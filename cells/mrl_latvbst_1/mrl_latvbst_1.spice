@@ -15,11 +15,17 @@ XMP1 D     GATEB N1  VDDC sg13_lv_pmos w=0.72u l=0.13u ng=1
 XMN2 N2    GATEB N1  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1
 XMP2 N2    GATE  N1  VDDC sg13_lv_pmos w=0.72u l=0.13u ng=1
 * I1, VB-ST stage
-* M3 is a MOS capacitor with source and drain on NQ. It bootstraps X above
-* VDD as NQ rises, so that M2 can pull NQ fully up.
-XM1  VDD   VDD   X   VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1
-XM2  VDD   X     NQ  VSS  sg13_lv_nmos w=0.15u l=0.50u ng=1
-XM3  NQ    X     NQ  VSS  sg13_lv_nmos w=0.50u l=0.50u ng=1
+* X starts three diode drops below VDD and MS, an off NMOS, bleeds it, so that
+* M3's bootstrap keeps X within the 1.6 V rating at 1.32 V. MPA, gated by N1,
+* carries NQ's rise, which M2 alone cannot do with X held that low.
+XM1A VDD   VDD   XC1 VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1
+XM1B XC1   XC1   XC2 VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1
+XM1C XC2   XC2   X   VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1
+XMS  X     VSS   VSS VSS  sg13_lv_nmos w=1.20u l=0.13u ng=1
+XMPC PU    N1    VDD VDDC sg13_lv_pmos w=0.72u l=0.13u ng=1
+XMPA NQ    N1    PU  VDDC sg13_lv_pmos w=0.50u l=0.13u ng=1
+XM2  PU    X     NQ  VSS  sg13_lv_nmos w=0.15u l=0.50u ng=1
+XM3  NQ    X     NQ  VSS  sg13_lv_nmos w=0.30u l=0.50u ng=1
 XM4  NQ    N1    Y   VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1
 XM5  Y     N1    VSS VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1
 XM6  VDD   NQ    Y   VSS  sg13_lv_nmos w=0.30u l=0.13u ng=1
