@@ -134,31 +134,46 @@ tcltest::test benches-6 {hold: a cell missing from the netlist fails the run} -b
 
 # -- Bootstrap bench -------------------------------------------------------
 
-tcltest::test benches-7 {bootstrap: X = 0.9 V + 0.5 NQ rises by 0.5 x 1.2 V = 600 mV, from 900 mV} -body {
+tcltest::test benches-7 {bootstrap: X = 0.9 V + 0.5 NQ rises by 0.5 x 0.9 x 1.2 V = 540 mV after NQ's 10%} -body {
     lassign [benches_test::boost {NQF 1.0 X0 0.9 K 0.5}] status figures
-    list $status [dict get $figures vbst_x_boost_mv] \
-        [dict get $figures vbst_x_start_mv] [dict get $figures vbst_nq_end_mv]
-} -result {0 600 900 1200}
+    list $status [dict get $figures vbst_x_boost_mv] [dict get $figures vbst_x_peak_mv] \
+        [dict get $figures vbst_x_start_mv] [dict get $figures vbst_nq_end_mv] [dict get $figures vbst_nq_end_pct]
+} -result {0 540 1500 900 1200 100}
+
+tcltest::test benches-7a {bootstrap: with NQ ending at 0.94 VDD, the rise is 0.5 x (0.94 - 0.1) x 1.2 V} -body {
+    lassign [benches_test::boost {NQF 0.94 X0 0.9 K 0.5}] status figures
+    # The crossing is interpolated between time points, to about 0.01 mV.
+    list $status [format %.1f [dict get $figures vbst_x_boost_mv]] [dict get $figures vbst_x_peak_mv]
+} -result {0 504.0 1464}
 
 tcltest::test benches-8 {bootstrap: X that falls as NQ rises gives a rise of 0, not a negative one} -body {
     lassign [benches_test::boost {NQF 1.0 X0 0.9 K -0.5}] status figures
-    list $status [dict get $figures vbst_x_boost_mv]
-} -result {0 0}
+    list $status [dict get $figures vbst_x_boost_mv] [dict get $figures vbst_x_peak_mv]
+} -result {0 0 840}
 
 tcltest::test benches-9 {bootstrap: NQ that never rises leaves no figure and fails the run} -body {
     lassign [benches_test::boost {NQF 0.0 X0 0.9 K 0.5}] status figures
-    list $status [dict exists $figures vbst_x_boost_mv]
-} -result {1 0}
+    list $status [dict exists $figures vbst_x_boost_mv] [dict exists $figures vbst_x_peak_mv]
+} -result {1 0 0}
 
 tcltest::test benches-10 {bootstrap: NQ that rises only to 40% of VDD leaves no figure} -body {
     lassign [benches_test::boost {NQF 0.4 X0 0.9 K 0.5}] status figures
-    list $status [dict exists $figures vbst_x_boost_mv]
-} -result {1 0}
+    list $status [dict exists $figures vbst_x_boost_mv] [dict exists $figures vbst_x_peak_mv]
+} -result {1 0 0}
 
 tcltest::test benches-11 {bootstrap: a missing cell fails the run} -body {
     lassign [benches_test::run bootstrap ""] status figures
     list $status [dict exists $figures vbst_x_boost_mv]
 } -result {1 0}
+
+tcltest::test benches-11a {bootstrap: NQ ending at 94% and 96% of VDD, on either side of 95%} -body {
+    set found {}
+    foreach nqf {0.94 0.96} {
+        lassign [benches_test::boost [list NQF $nqf X0 0.9 K 0.5]] status figures
+        lappend found $status [dict get $figures vbst_nq_end_pct] [dict get $figures vbst_nq_end_mv]
+    }
+    set found
+} -result {0 94 1128 0 96 1152}
 
 # -- Retention bench -------------------------------------------------------
 
