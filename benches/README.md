@@ -6,7 +6,9 @@ This folder holds the ngspice decks of the specification's benches. signoff runs
 signoff/mosretainlatch.toml on the extracted netlists, with the kit's models at each corner, and judges the
 figures that the deck prints as `name = number`. signoff supplies the models, the temperature, `vdd` and the
 cells, and it writes `set num_threads=1` into the start-up file of each run. The `.param vdd=1.2` of a deck is
-only the default for running it with ngspice alone, because signoff sets `vdd` after it.
+only the default for running it with ngspice alone, because signoff sets `vdd` after it. The stress bench also
+has a post script (stress.py), which signoff runs in the project's root after each run of the deck, with
+`$SIGNOFF_DIR` set to the run folder.
 
 The benches and the rows of signoff/mosretainlatch.limits.toml that they serve are listed below.
 
@@ -16,7 +18,7 @@ The benches and the rows of signoff/mosretainlatch.limits.toml that they serve a
 | bootstrap | bootstrap.sp | mrl_latvbst_1 | bootstrap_vbst, swing_vbst | built |
 | retention | retention.sp | mrl_rlatvbst_1, mrl_hdrsw_1 | retention_kept, retention_current | built |
 | header | header.sp | mrl_hdrsw_1 | header_rated, header_drop, header_off_leak, header_wake | built |
-| stress | | mrl_latvbst_1, mrl_rlatvbst_1 | stress_vbst, stress_ret | not built |
+| stress | stress.sp, stress.py | mrl_latvbst_1, mrl_rlatvbst_1 | stress_vbst, stress_ret | built |
 | qcrit | | mrl_latref_1, mrl_latst_1, mrl_latvbst_1 | qcrit_st_over_ref, qcrit_vbst_over_ref, qcrit_vbst_over_ref_paper | not built |
 | mc | | mrl_latst_1, mrl_latvbst_1 | mc_spread_st, mc_spread_vbst, mc_sigma_ratio_paper | not built |
 
@@ -34,9 +36,11 @@ each row is in the locked signoff/mosretainlatch.limits.toml. A figure with no r
 | hold | vbst_ok, vbst_static_na_1, vbst_static_na_0 | the same three figures for mrl_latvbst_1 | | hold_vbst (vbst_ok) |
 | hold | vbst_static_na | the greater of vbst_static_na_1 and vbst_static_na_0 | nA | static_vbst |
 | hold | ret_ok, ret_static_na_1, ret_static_na_0 | the same three figures for mrl_rlatvbst_1, with SLEEP_B = 1 | | hold_ret (ret_ok) |
-| bootstrap | vbst_x_boost_mv | X at its peak after D falls, less X just before D falls | mV | bootstrap_vbst |
+| bootstrap | vbst_x_boost_mv | X at its peak after NQ passes 10% of VDD, less X at that moment | mV | bootstrap_vbst |
+| bootstrap | vbst_x_peak_mv | X at that peak | mV | |
 | bootstrap | vbst_x_start_mv | X just before D falls | mV | |
 | bootstrap | vbst_nq_end_mv | NQ at the end of the window | mV | |
+| bootstrap | vbst_nq_end_pct | NQ at the end of the window, as a share of VDD | % | swing_vbst |
 | retention | kept | 1 when cases k1 and k0 read back their values and the VDD of each stayed below 50 mV from 20 to 1009 ns, else 0 | | retention_kept |
 | retention | kept_gate_float | the same for cases f1 and f0 | | |
 | retention | overwritten | 1 when cases w1 and w0 read back the other value, else 0 | | |
@@ -49,9 +53,10 @@ each row is in the locked signoff/mosretainlatch.limits.toml. A figure with no r
 | header | off_leak_na | current from VDDC with SLEEP = 1 and VDD at 0 V | nA | header_off_leak |
 | header | wake_ns | SLEEP falling at 50% to VDD at 95% of VDDC, with cdom on VDD | ns | header_wake |
 | header | wake_vdd_end_pct | VDD at the end of the wake window, as a share of VDDC | % | |
-
-The row swing_vbst reads `bootstrap.vbst_nq_end_pct`, which the bootstrap deck does not print yet, so the row
-stands in signoff/pending.
+| stress | vbst_max_v | the largest voltage between two terminals of any device of any instance of mrl_latvbst_1, over the whole transient | V | stress_vbst |
+| stress | ret_max_v | the same for mrl_rlatvbst_1 | V | stress_ret |
+| stress | vbst_rating_pct, ret_rating_pct | the largest such voltage as a share of the rating of its terminal pair | % | |
+| stress | seq_ok | 1 when every instance starts and ends in the state of its sequence, with Q within 10% of its rail, else 0 | | |
 
 ## 3. Operation
 
@@ -77,10 +82,17 @@ mrl_latvbst_1 is transparent (GATE = 1) and starts from the DC operating point w
 NQ is low and X is charged through M1. D falls at 1 ns in 50 ps, N1 falls and M2 pulls NQ up. M3, with its
 gate on X and its source and drain on NQ, lifts X above the level that M1 left. Q carries 5 fF.
 
-X before the rise is read at 1 ns, and the peak is the greatest X in the 10 ns that follow. This window holds
-the rise of NQ at ss, which takes about 2 ns on the schematic. The figure is printed only when NQ passes VDD/2
-rising within the window. Otherwise the run has no figure and signoff counts the row as failed. With M3 cut
-from X, only the gate coupling of M2 lifts X.
+The rise of X is read from the moment NQ passes 10% of VDD rising, after 1 ns. vbst_x_boost_mv is the greatest
+X from that moment to the end of the window, less X at that moment, and vbst_x_peak_mv is that greatest X. The
+rise is not read from D's edge because a pull-up that steps up before NQ moves (PU, through MPC) couples into X
+through the gate of M2, and that step is no bootstrap. With M3 cut from X (the fault m3_cut_from_x), the gate
+coupling of M2 alone gives 530 mV at tt and 450 mV at ss (signoff sim, schematic, corner supplies), so the row
+fails at ss.
+
+The window ends at 11 ns, which holds the rise of NQ at ss, about 2 ns on the schematic. The boost and the peak
+are printed only when NQ passes VDD/2 rising within the window. Otherwise the run has no figure and signoff
+counts the row as failed. vbst_nq_end_pct is NQ at 11 ns as a share of the supply, for the row swing_vbst. X
+just before D falls is printed as vbst_x_start_mv for the log.
 
 ### 3.3 Retention
 
@@ -130,6 +142,60 @@ cells/mrl_hdrsw_1/README.md.
 | off | VDDC | held at 0 V by a source | DC operating point | off_leak_na |
 | wake | falls at 2 ns in 50 ps | starts at 0 V on cdom, held there by a switch until 1 ns | transient | wake_ns, wake_vdd_end_pct |
 
+### 3.5 Stress
+
+Each VB-ST latch is placed once for each of the sequences listed below, and all instances run in one transient
+of 16 ns with the largest step fixed at 10 ps. Every supply, VDDC included, is at `vdd`, which the rows set to
+1.32 V. Q carries 5 fF. Stored 1 means N1 high, NQ low and Q = 1. Every edge takes 50 ps.
+
+| sequence | D | GATE | SLEEP_B | state at 0 s | event |
+|---|---|---|---|---|---|
+| d_fall | falls at 1 ns | 1 | 1 | 1 | NQ rises and X is bootstrapped |
+| d_pulse | rises at 1 ns, falls at 6 ns | 1 | 1 | 0 | NQ falls, then rises again |
+| gate_rise_1 | 0 | rises at 1 ns | 1 | 1, held | the latch takes 0 and NQ rises |
+| gate_rise_0 | 1 | rises at 1 ns | 1 | 0, held | the latch takes 1 and NQ falls |
+| gate_fall_1 | 1 | falls at 1 ns | 1 | 1 | the latch holds 1 |
+| gate_fall_0 | 0 | falls at 1 ns | 1 | 0 | the latch holds 0 |
+| sleep_rise_1 | 0 | 1 | rises at 1 ns | 1, held | the latch takes 0 and NQ rises |
+| sleep_rise_0 | 1 | 1 | rises at 1 ns | 0, held | the latch takes 1 and NQ falls |
+| sleep_fall_1 | 1 | 1 | falls at 1 ns | 1 | the latch holds 1 |
+| sleep_fall_0 | 0 | 1 | falls at 1 ns | 0 | the latch holds 0 |
+
+The first six sequences run on both cells (instances Xvbst_NAME and Xret_NAME), with SLEEP_B only on
+mrl_rlatvbst_1. The last four run on mrl_rlatvbst_1 alone.
+
+Each instance starts from the DC operating point of its state, which the sources set by their values at 0 s. Every
+instance has a `.nodeset` of N1, NQ and N2, also where D sets the state. With guesses on the held instances
+alone, op fell back to gmin stepping, which drops the guesses, and a held 0 came out as 1 (signoff sim, schematic,
+tt, 1.32 V, 25 C). seq_ok checks Q at 0 s and at the end of every sequence. The deck writes all node voltages to
+stress.raw (ASCII) in the run folder only when seq_ok is 1, so that a wrong start fails the run.
+
+X reaches its peak within 5 ns of NQ's rise in d_fall and gate_rise_1 at both corners and temperatures. In
+d_pulse, X is pulled down when NQ falls and M1 recharges it slowly, so after the second edge NQ and X creep up
+for tens of ns. On the extracted mrl_latvbst_1 at ss and 25 C, X of d_pulse is 1.62 V at 16 ns and 1.70 V at
+60 ns, below the 1.97 V of d_fall (signoff run, spec, and the same deck run to 60 ns). The window therefore
+leaves the peak of d_pulse out, and d_fall bounds it because X starts lower.
+
+stress.py reads the subckt of each cell from cells.spice in the run folder, and takes as devices the lines whose
+model is sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos or sg13_hv_pmos, with nodes d, g, s and b. It maps the ports to
+each instance's nodes from the instance lines of run.sp. For every instance, device and terminal pair (VGS, VGD,
+VGB, VDS, VDB, VSB), it takes the largest magnitude of the difference over the transient. vbst_max_v and
+ret_max_v are the greatest of these over the instances of each cell. The rows hold every pair to 1.6 V, whatever
+the model. The ratings that rating_pct uses are listed below.
+
+| model | VGS, VGD, VGB | VDS, VDB, VSB |
+|---|---|---|
+| sg13_lv_nmos, sg13_lv_pmos | 1.6 V | 1.6 V |
+| sg13_hv_nmos, sg13_hv_pmos | 3.0 V | 1.6 V |
+
+stress.py writes stress_worst.txt in the run folder. It holds the worst pair of each cell, then the worst pair of
+each instance, each with its device, model, pair, voltage, rating, time and nodes. Devices of the extracted
+netlists carry Magic's numbers (X0, X1), so the nodes name the device.
+
+stress.py exits with 1 and a message that names the cell when a subckt is missing from cells.spice, has no
+device line, has a line that cannot be read or calls another subckt, when a node has no waveform, and when
+stress.raw is missing or cannot be read. It then prints no figure.
+
 ## 4. Tests
 
 tests/benches.test runs the hold, bootstrap and retention decks on behavioural stand-ins for the cells
@@ -156,10 +222,12 @@ The cases of tests/benches.test are listed below.
 | benches-4 | Q of mrl_latref_1 0.1% of VDD past either limit | ref_ok is 0 |
 | benches-5 | currents of 300 nA and 100 nA, in both orders | vbst_static_na is 300 nA |
 | benches-6 | a latch missing from the netlist | the run fails |
-| benches-7 | X = 0.9 V + 0.5 NQ | vbst_x_boost_mv is 600, vbst_x_start_mv is 900 and vbst_nq_end_mv is 1200 |
-| benches-8 | X that falls as NQ rises | vbst_x_boost_mv is 0 |
-| benches-9, 10 | NQ that never rises, or rises only to 40% of VDD | no figure, and the run fails |
+| benches-7 | X = 0.9 V + 0.5 NQ, so the rise is 0.9 K VDD | vbst_x_boost_mv is 540, vbst_x_peak_mv 1500, vbst_x_start_mv 900, vbst_nq_end_mv 1200 and vbst_nq_end_pct 100 |
+| benches-7a | the same X, with NQ ending at 0.94 VDD | vbst_x_boost_mv is 504.0 (to 0.1 mV) and vbst_x_peak_mv 1464 |
+| benches-8 | X that falls as NQ rises | vbst_x_boost_mv is 0 and vbst_x_peak_mv is X at 10% of NQ's rise, 840 |
+| benches-9, 10 | NQ that never rises, or rises only to 40% of VDD | no boost or peak, and the run fails |
 | benches-11 | no cell | the run fails |
+| benches-11a | NQ ending at 0.94 VDD and at 0.96 VDD | vbst_nq_end_pct is 94 and 96 |
 | benches-12 | a keeper on VDDC | kept, kept_gate_float and overwritten are 1 |
 | benches-13 | VDDC currents of either order | vddc_na is the greater |
 | benches-14 | a keeper that loses its state while VDD is low | kept is 0 |
@@ -176,3 +244,24 @@ project, each patched by a file of tests/cases/retention. Its cases are listed b
 | retention-2 | vdd_floor_60mv.patch, VDD held at 60 mV while both values read back | kept = 0 |
 | retention-3 | vdd_floor_40mv.patch, VDD held at 40 mV | kept = 1 |
 | retention-4 | readback_missing.patch, a run that ends before the read-backs | no kept figure, and signoff sim fails |
+
+tests/stress.test runs stress.py on the files of tests/cases/stress. cells.spice holds a small mrl_latvbst_1 (M2
+and MP5, lv) and a small mrl_rlatvbst_1 (M2 as sg13_hv_nmos, and MPC), and run.sp places the first twice (Xa,
+Xb) and the second once (Xc). The test writes stress.raw with three points (0, 1 and 2 ns), every node at 0 V
+unless the case sets it. Its cases are listed below.
+
+| test | case | expected |
+|---|---|---|
+| stress-1 | X of Xa at 1.61 V, X of Xc at 1.59 V | vbst_max_v is 1.61 and ret_max_v 1.59, with M2, VGS and the time in stress_worst.txt |
+| stress-2 | the same | vbst_rating_pct is 100.625, and ret_rating_pct is 53 (1.59 V on a gate pair rated 3.0 V) |
+| stress-3 | the greater voltage on MP5, then on M2 | 1.5 V on the device that holds it |
+| stress-4 | the greater voltage on Xb, then on Xa | 1.4 V on the instance that holds it |
+| stress-5 | the greater voltage on VGS, then on VSB of M2 | 1.5 V on that pair |
+| stress-6 | X of Xc at 1.2 V and -1.5 V, in both orders, and at 1.5 V and -1.2 V | 1.5 V at the time of that point |
+| stress-7 | no cells.spice | the script fails and names both cells |
+| stress-8, 9 | a device line cut short, and a MOS with three nodes | the script fails and names the cell |
+| stress-10, 11 | mrl_rlatvbst_1 missing, and mrl_latvbst_1 with no device line | the script fails and names the cell |
+| stress-12 | a line in mrl_latvbst_1 that calls another subckt | the script fails and names the cell |
+| stress-13 to 16 | stress.raw missing, cut short, with a word among its values, or with no header | the script fails and names both cells |
+| stress-17 | no waveform for PU of Xc | the script fails and names mrl_rlatvbst_1 |
+| stress-18 | the bootstrap and stress benches through `signoff sim` at tt, 1.32 V and 25 C on the schematics | seq_ok is 1, vbst_max_v is at least vbst_x_peak_mv / 1000, and ret_max_v is above 1.32 V |
