@@ -46,8 +46,8 @@ def rating(model, pair):
 
 # -- Netlist cards ---------------------------------------------------------
 
+# Cards as (line number, words), continuations joined
 def cards(path, cells):
-    """Lines of a SPICE file with continuations joined, as (line number, words)."""
     try:
         with open(path) as stream:
             text = stream.read()
@@ -70,8 +70,8 @@ def cards(path, cells):
     return found
 
 
+# Words before the parameters, or None where a parameter comes early
 def positional(words):
-    """Words before the first name=value, which must all come last."""
     for index, word in enumerate(words):
         if "=" in word:
             if any("=" not in rest for rest in words[index:]):
@@ -81,7 +81,6 @@ def positional(words):
 
 
 def read_cells(path):
-    """Ports and kit MOS devices of each cell's subckt in cells.spice."""
     cells = list(FIGURES)
     subckts = {}
     current = None
@@ -132,7 +131,6 @@ def read_cells(path):
 
 
 def read_instances(path, subckts):
-    """Top-level instances of each cell in run.sp, with their port nodes."""
     cells = list(FIGURES)
     instances = {cell: [] for cell in cells}
     block = None
@@ -165,8 +163,8 @@ def read_instances(path, subckts):
 
 # -- Waveforms -------------------------------------------------------------
 
+# First plot of an ngspice ASCII raw file, by lower-case vector name
 def read_raw(path):
-    """Vectors of the first plot of an ngspice ASCII raw file, by lower-case name."""
     cells = list(FIGURES)
     try:
         with open(path) as stream:
@@ -227,7 +225,7 @@ def read_raw(path):
     return dict(zip(names, columns))
 
 
-def waveform(vectors, instance, subckt, node, cell):
+def waveform(vectors, instance, node, cell):
     top = instance["ports"].get(node)
     name = top if top is not None else f"{instance['name']}.{node}"
     if name in GROUND or node in GROUND:
@@ -249,13 +247,13 @@ def stress(subckts, instances, vectors):
             for device in subckt["devices"]:
                 levels = {}
                 for terminal, node in device["nodes"].items():
-                    wave = waveform(vectors, instance, subckt, node, cell)
+                    wave = waveform(vectors, instance, node, cell)
                     levels[terminal] = zero if wave is None else wave
                 for pair, first, second in PAIRS:
-                    worst, at = max((abs(a - b), k) for k, (a, b) in
-                                    enumerate(zip(levels[first], levels[second])))
+                    difference = [abs(a - b) for a, b in zip(levels[first], levels[second])]
+                    at = max(range(len(time)), key=difference.__getitem__)
                     rows.append({"cell": cell, "instance": instance["name"], "device": device,
-                                 "pair": pair, "volts": worst, "time": time[at],
+                                 "pair": pair, "volts": difference[at], "time": time[at],
                                  "rating": rating(device["model"], pair)})
     return rows
 

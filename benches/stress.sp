@@ -7,9 +7,10 @@ mosretainlatch stress: terminal-pair voltages of the VB-ST latches through their
 .param vdd=1.2
 
 * -- Supply and inputs -----------------------------------------------------
-* Every event is at 1 ns, except the second D edge at 6 ns. The 10 ns after that edge hold the peak
-* of X at ss and 125 C, which comes within a few ns of NQ's rise. The value at 0 s of each source
-* sets the state that op finds.
+* Every event is at 1 ns, except the second D edge at 6 ns. X peaks within 5 ns of the first edges at
+* ss and at 125 C. After the second edge it creeps up for tens of ns, but below the peak of the
+* first D edge, so the window ends at 16 ns. The value at 0 s of each source sets the state that op
+* finds.
 Vvdd          vdd          0  {vdd}
 Vhigh         high         0  {vdd}
 Vlow          low          0  0
