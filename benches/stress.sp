@@ -8,9 +8,9 @@ mosretainlatch stress: terminal-pair voltages of the VB-ST latches through their
 
 * -- Supply and inputs -----------------------------------------------------
 * Every event is at 1 ns, except the second D edge at 6 ns. X peaks within 5 ns of the first edges at
-* ss and at 125 C. After the second edge it creeps up for tens of ns, but below the peak of the
-* first D edge, so the window ends at 16 ns. The value at 0 s of each source sets the state that op
-* finds.
+* ss and at 125 C. After the second edge it creeps up for tens of ns, still well below the peak of
+* d_fall at 60 ns, so the window ends at 16 ns. The value at 0 s of each source sets the state that
+* op finds.
 Vvdd          vdd          0  {vdd}
 Vhigh         high         0  {vdd}
 Vlow          low          0  0

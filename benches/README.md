@@ -174,7 +174,8 @@ In d_fall and gate_rise_1, X comes within 1 mV of its peak by 5 ns after the edg
 temperatures. In d_pulse, X is pulled down when NQ falls and M1 recharges it slowly, so after the second edge NQ
 and X creep up for tens of ns. On the extracted mrl_latvbst_1 at ss and 25 C, X of d_pulse is 1.62 V at 16 ns
 and 1.70 V at 60 ns, below the 1.97 V of d_fall (`signoff run --only spec` on the extracted cells, and the same
-deck run alone to 60 ns). The window leaves that creep out, because X starts lower and d_fall bounds it.
+deck run alone to 60 ns). The window leaves that creep out. X starts it lower than in d_fall, and at 60 ns it
+is still 0.27 V below the peak of d_fall.
 
 stress.py reads the subckt of each cell from cells.spice in the run folder, and takes as devices the lines whose
 model is sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos or sg13_hv_pmos, with nodes d, g, s and b. It maps the ports to
