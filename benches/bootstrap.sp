@@ -16,6 +16,8 @@ Cq     q     0  5f
 
 * -- Transient and figures -------------------------------------------------
 .control
+* Braces in .control are vector expressions, so {vdd/2} and {vdd/10} read the node vdd, which Vvdd
+* holds at the parameter. Keep that node name.
 tran 2p 11n
 meas tran vbst_x_start find v(xdut.x) at=1n
 meas tran vbst_nq_end find v(xdut.nq) at=11n
