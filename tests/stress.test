@@ -247,9 +247,11 @@ namespace eval stress_test {
     }
 }
 
+# Both decks run the same D fall, with different time steps, so their peaks of X differ by step noise
+# alone. The 1% allowance covers that and still fails a reading that misses the sequence or halves it.
 tcltest::test stress-18 {stress bench: vbst_max_v is at least the bootstrap bench's peak of X} -body {
     lassign [stress_test::sim] status figures output
     set peak [expr {[dict get $figures bootstrap.vbst_x_peak_mv] / 1000.0}]
-    list [expr {[dict get $figures stress.seq_ok] == 1}] [expr {[dict get $figures stress.vbst_max_v] >= $peak}] \
+    list [expr {[dict get $figures stress.seq_ok] == 1}] [expr {[dict get $figures stress.vbst_max_v] >= 0.99 * $peak}] \
         [expr {[dict get $figures stress.ret_max_v] > 1.32}]
 } -result {1 1 1}
