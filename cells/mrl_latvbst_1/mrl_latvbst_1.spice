@@ -16,14 +16,14 @@ XMN2 N2    GATEB N1  VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1
 XMP2 N2    GATE  N1  VDDC sg13_lv_pmos w=0.72u l=0.13u ng=1
 * I1, VB-ST stage
 * X starts three diode drops below VDD and MS, an off NMOS, bleeds it, so that
-* M3's bootstrap keeps X within the 1.6 V rating at 1.32 V. MPA, gated by N1,
+* M3's bootstrap keeps X within the 1.6 V rating at 1.32 V. MPQ, gated by N1,
 * carries NQ's rise, which M2 alone cannot do with X held that low.
 XM1A VDD   VDD   XC1 VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1
 XM1B XC1   XC1   XC2 VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1
 XM1C XC2   XC2   X   VSS  sg13_lv_nmos w=0.15u l=0.13u ng=1
 XMS  X     VSS   VSS VSS  sg13_lv_nmos w=1.20u l=0.13u ng=1
 XMPC PU    N1    VDD VDDC sg13_lv_pmos w=0.72u l=0.13u ng=1
-XMPA NQ    N1    PU  VDDC sg13_lv_pmos w=0.50u l=0.13u ng=1
+XMPQ NQ    N1    VDD VDDC sg13_lv_pmos w=0.50u l=0.13u ng=1
 XM2  PU    X     NQ  VSS  sg13_lv_nmos w=0.15u l=0.50u ng=1
 XM3  NQ    X     NQ  VSS  sg13_lv_nmos w=0.30u l=0.50u ng=1
 XM4  NQ    N1    Y   VSS  sg13_lv_nmos w=0.50u l=0.13u ng=1
