@@ -3,12 +3,15 @@
 # ------------------------------------------------------------------------
 source [file join [file dirname [info script]] .. .. magic mrl.tcl]
 
-mrl::begin mrl_rlatvbst_1 20 CORE {D GATE SLEEP_B Q VDD VSS VDDC}
+mrl::begin mrl_rlatvbst_1 23 CORE {D GATE SLEEP_B Q VDD VSS VDDC}
 
 # -- Numbers ---------------------------------------------------------------
 
 mrl::row_numbers
 mrl::long_gate_numbers
+
+# Contact centre to gate centre beside a neck, with the Activ step Gat.d from the gate (0.285)
+set pn [expr {$gl2 + $gat_d + $mrl::t::act_cont + $w}]
 
 # Column positions
 set x_enb  [expr {$mrl::t::act_space / 2.0 + $ac}]
@@ -29,43 +32,70 @@ set g_m5   [expr {$x_vss + $pc}]
 set x_y    [expr {$g_m5 + $pc}]
 set g_m4   [expr {$x_y + $pc}]
 set x_nqa  [expr {$g_m4 + $pc}]
-set g_m3   [expr {$x_nqa + $pc_m3}]
-set x_nqb  [expr {$g_m3 + $pc_m3}]
-set g_m2   [expr {$x_nqb + $pc_m2}]
-set x_pu   [expr {$g_m2 + $pc_m2}]
-set x_x    [expr {$x_pu + $gap}]
-set g_m1   [expr {$x_x + $pc}]
-set x_vddc [expr {$g_m1 + $pc}]
+set x_pu   [expr {$g_m4 + $gl2 + $gat_d + $ac}]     ;# M2's deck Gat.d right of M4's gate
+set g_x    [expr {$x_pu + $pc_m2}]
+set x_nqb  [expr {$g_x + $pc_m2}]
+set x_x    [expr {$x_nqb + $gap}]
+set g_msa  [expr {$x_x + $pc}]
+set x_vssm [expr {$g_msa + $pc}]
+set g_msb  [expr {$x_vssm + $pc}]
+set x_x2   [expr {$g_msb + $pc}]
+set g_m1c  [expr {$x_x2 + $pn}]
+set x_xc2  [expr {$g_m1c + $pn}]
+set g_m1b  [expr {$x_xc2 + $pn}]
+set x_xc1  [expr {$g_m1b + $pn}]
+set g_m1a  [expr {$x_xc1 + $pn}]
+set x_vddc [expr {$g_m1a + $pn}]
 set g_m6   [expr {$x_vddc + $pc}]
 set x_y6   [expr {$g_m6 + $pc}]
 set x_vss2 [expr {$x_y6 + $gap}]
 set g_i2   [expr {$x_vss2 + $pc}]
 set x_q    [expr {$g_i2 + $pc}]
 
-# M2 and M6 channels at the top of the Activ
-# M6 sits at the top so that Y's contact in it keeps dc_lo.
-set m2_w  0.15
-set m2_y1 [expr {$n2 - $m2_w}]
-set m6_w  0.30
-set m6_y1 [expr {$n2 - $m6_w}]
+# MPA in the PMOS row
+set g_mpa  [expr {$x_pu + $pn}]
+set x_nqp  [expr {$g_mpa + $pc}]
+
+# Rows of the small NMOS
+# M3 (W = 0.30) is a lower deck and M2 an upper deck under one gate, X, with their NQ contacts in
+# one column. The upper deck keeps Act.b above M4's Activ. MS takes 0.60 up from the row's bottom,
+# and the diodes are 0.15 necks along the top of the row between contact pads of 0.30.
+set m3_y1 [expr {$mrl::t::dc_lo - $mrl::t::act_cont}]
+set m3_y2 [expr {$m3_y1 + 0.30}]
+set m3_nd [list $mrl::t::dc_lo [expr {$m3_y2 - $mrl::t::act_cont}]]
+set m2_y1 [expr {$n2 + $mrl::t::act_space}]
+set m2_y2 [expr {$m2_y1 + 0.30}]
+set m2_nk [expr {$m2_y2 - 0.15}]
+set m2_nd [list [expr {$m2_y1 + $mrl::t::act_cont}] [expr {$m2_y2 - $mrl::t::act_cont}]]
+set ms_y2 [expr {$n1 + 0.60}]
+set ms_nd [list $mrl::t::dc_lo [expr {$ms_y2 - $mrl::t::act_cont}]]
+set ms_ns [list [expr {$n1 + $mrl::t::act_cont}] [expr {$ms_y2 - $mrl::t::act_cont}]]
+set m1_nk [expr {$n2 - 0.15}]
+set m6_y1 [expr {$n2 - 0.30}]
 set m6_nd [list [expr {$m6_y1 + $mrl::t::act_cont}] [lindex $nd 1]]
+
+# MPA channel at the top of the PMOS row
+set mpa_y1 [expr {$p2 - 0.50}]
+set mpa_pd [list [expr {$mpa_y1 + $mrl::t::act_cont}] [lindex $pd 1]]
 
 # Heights between the rows
 set y_gate 1.10     ;# GATE, SLEEP_B and EN contacts, EN GatPoly to TG1's NMOS gate
-set y_lo   1.02     ;# ENB contact on TG2's NMOS gate, VDDC contact on M1's gate
+set y_lo   1.02     ;# ENB contact on TG2's NMOS gate, diode contacts
 set y_jog  1.42     ;# EN jog from TG1's NMOS gate to TG2's PMOS gate
 set y_hi   1.82     ;# ENB contact on TG1's PMOS gate
 set y_step 1.42     ;# ENB Metal1 step between its two contacts
 set y_gb   1.76     ;# ENB Metal2, its Metal1 in the NAND, and its contact on I0's gate
-set y_x    1.50     ;# X contact, Gat.b above M1's contact pad
 set y_n1lo 0.53     ;# N1 Metal2 through the NMOS row
+set y_link 0.52     ;# NQ Metal1 under M3, M1.e above the VSS rail
 set y_y    0.65     ;# Y Metal2 through the NMOS row
-set y_nq   1.35     ;# NQ Metal2, its Metal1 link over M3, and its two contacts
+set y_ms   1.12     ;# VSS contact on the gates of MS
+set y_nq   1.35     ;# NQ Metal2 and its contacts
+set y_x    1.60     ;# X GatPoly, contact and Metal1 link, Gat.b above MS's contact pad
 set y_n1pc 1.89     ;# N1 contact on M4's gate
-set y_pu   1.89     ;# PU Metal1 from MPC's drain to M2's
+set y_nqj  1.95     ;# NQ Metal1 from MPA's drain to the column of the decks
+set y_n1br 2.10     ;# N1 GatPoly from M4's gate to MPA's
 set y_n1hi 2.31     ;# N1 Metal2 below the VDDC band (template band-m2)
-set y_bridge [expr {$n2 + $gat_d + $gl2}]                       ;# M4-M5 and M2-M3 bridges, Gat.d above the Activ
-set y_xrun   [expr {$y_lo + $pad + $mrl::t::gate_space + $gl2}] ;# X GatPoly to M2's gate, Gat.b above M1's pad
+set y_bridge [expr {$n2 + $gat_d + $gl2}]                       ;# M4-M5 bridge, Gat.d above the Activ
 
 # N1 upright
 # It stands Mn.b right of the Metal2 pad of ENB's Via1 by TG1's PMOS gate, 0.14 left of the N1
@@ -81,7 +111,7 @@ set x_gpc  [expr {$x_enb + $m1_clear}]                                ;# GATE, r
 set x_sbpc [expr {$x_gpc + 2 * $pad + $mrl::t::gate_space}]           ;# SLEEP_B, Gat.b right of GATE's pad
 set x_i0pc [expr {$x_en - $m1_clear}]                                 ;# ENB on I0's gate, left of EN's strip
 set x_enpc [expr {$g_i0 + $gl2 + $mrl::t::gate_space + $pad}]         ;# EN, Gat.b right of I0's gate
-set x_n1pc [expr {$x_nqa - $w - $mrl::t::m1_space - 0.145}]           ;# N1, via pad left of PU's drop
+set x_n1pc [expr {$x_pu - $w - $mrl::t::m1_space - 0.145}]            ;# N1, via pad left of PU's column
 set x_nq6  [expr {($x_y6 + $x_vss2) / 2.0}]                           ;# NQ, over the break between M6 and I2
 
 # -- Procedures ------------------------------------------------------------
@@ -119,24 +149,46 @@ proc gate_via {x y} {
     via_pad $x $y
 }
 
+# Diode tie from the gate on the left of column x to the column
+# The poly contact is shifted 0.14 into the column, so that its pad meets the gate and its Metal1
+# keeps M1.b to the column on the gate's far side.
+proc diode_tie {x nd y} {
+    set w [expr {$mrl::t::cont / 2.0}]
+    set top [expr {$y + $w + $mrl::t::m1_end}]
+    mrl::pcont [expr {$x - 0.14}] $y v
+    mrl::rect m1 [expr {$x - $w}] [lindex $nd 0] [expr {$x + $w}] $top
+}
+
 # -- Activ -----------------------------------------------------------------
 
 # NAND and I0
 mrl::diff ndiff [expr {$x_enb - $ac}] [expr {$x_en + $ac}] $n1 $n2
 mrl::diff pdiff [expr {$x_enb - $ac}] [expr {$x_en + $ac}] $p1 $p2
 
-# TG1, TG2, I3, M2 to M5 and MPC, with M2's neck
-set neck1 [expr {$g_m2 - $l_long / 2.0 - $gat_d}]
-set neck2 [expr {$g_m2 + $l_long / 2.0 + $gat_d}]
-mrl::diff ndiff [expr {$x_d - $ac}] $neck1 $n1 $n2
-mrl::diff ndiff $neck1 $neck2 $m2_y1 $n2
-mrl::diff ndiff $neck2 [expr {$x_pu + $ac}] $n1 $n2
-mrl::diff pdiff [expr {$x_d - $ac}] [expr {$x_nqa + $ac}] $p1 $p2
+# TG1, TG2, I3, M5, M4 and M3, stepped in to M3's deck
+set step [expr {$g_x - $l_long / 2.0 - $gat_d}]
+mrl::diff ndiff [expr {$x_d - $ac}] $step $n1 $n2
+mrl::diff ndiff $step [expr {$x_nqb + $ac}] $m3_y1 $m3_y2
 
-# M1 and M6, stepped at M6's gate
-set step [expr {$g_m6 - $gl2 - $gat_d}]
-mrl::diff ndiff [expr {$x_x - $ac}] $step $n1 $n2
-mrl::diff ndiff $step [expr {$x_y6 + $ac}] $m6_y1 $n2
+# M2 deck, with its neck under X
+mrl::diff ndiff [expr {$x_pu - $ac}] [expr {$x_nqb + $ac}] $m2_nk $m2_y2
+foreach x [list $x_pu $x_nqb] {
+    mrl::diff ndiff [expr {$x - $ac}] [expr {$x + $ac}] $m2_y1 $m2_y2
+}
+
+# TG1, TG2, I3, MPC and MPA, stepped down to MPA's width
+set step_p [expr {$g_mpa - $gl2 - $gat_d}]
+mrl::diff pdiff [expr {$x_d - $ac}] $step_p $p1 $p2
+mrl::diff pdiff $step_p [expr {$x_nqp + $ac}] $mpa_y1 $p2
+
+# MS, the diodes and M6
+set step_ms [expr {$g_m1c - $gl2 - $gat_d}]
+mrl::diff ndiff [expr {$x_x - $ac}] $step_ms $n1 $ms_y2
+mrl::diff ndiff $step_ms [expr {$x_y6 + $ac}] $m1_nk $n2
+foreach x [list $x_xc2 $x_xc1] {
+    mrl::diff ndiff [expr {$x - $ac}] [expr {$x + $ac}] $m6_y1 $n2
+}
+mrl::diff ndiff [expr {$x_vddc - $ac}] [expr {$x_y6 + $ac}] $m6_y1 $n2
 
 # I2
 mrl::diff ndiff [expr {$x_vss2 - $ac}] [expr {$x_q + $ac}] $n1 $n2
@@ -157,12 +209,25 @@ foreach g [list $g_g $g_sb $g_i0 $g_i3 $g_m4 $g_i2] {
 mrl::gate $g_m5 $bottom [expr {$y_bridge + $gl2}]
 mrl::wire poly [list $g_m4 $y_bridge $g_m5 $y_bridge]
 
-# M2 and M3, L = 0.50
-mrl::gate $g_m2 [expr {$m2_y1 - $cap}] [expr {$y_bridge + $gl2}] $l_long
-mrl::gate $g_m3 $bottom [expr {$y_bridge + $gl2}] $l_long
+# MPA, joined to M4's gate above the decks
+mrl::gate $g_mpa [expr {$y_n1br - $gl2}] $top
+mrl::wire poly [list $g_m4 $y_n1br $g_mpa $y_n1br]
 
-# M1, up into its poly contact
-mrl::gate $g_m1 $bottom $y_lo
+# M3 and M2, one gate of L = 0.50 through both decks
+mrl::gate $g_x [expr {$m3_y1 - $cap}] [expr {$y_x + $gl2}] $l_long
+
+# MS, tied to VSS between its fingers
+foreach g [list $g_msa $g_msb] {
+    mrl::gate $g $bottom $y_ms
+}
+mrl::rect poly [expr {$g_msa - $gl2}] [expr {$y_ms - $pad}] [expr {$g_msb + $gl2}] [expr {$y_ms + $pad}]
+mrl::pcont $x_vssm $y_ms v
+
+# Diodes, each gate tied to the column on its right
+foreach g [list $g_m1c $g_m1b $g_m1a] x [list $x_xc2 $x_xc1 $x_vddc] {
+    mrl::gate $g [expr {$m1_nk - $cap}] $y_lo
+    diode_tie $x $m6_nd $y_lo
+}
 
 # M6, over Y's column to I2's gate
 mrl::gate $g_m6 [expr {$m6_y1 - $cap}] $y_nq
@@ -174,6 +239,8 @@ mrl::wire poly [list $g_m6 $y_nq $g_i2 $y_nq]
 foreach x [list $x_vss0 $x_vss $x_vss2] {
     mrl::strap $x 1 $ns
 }
+mrl::strap $x_vssm 1 $ms_ns
+mrl::rect m1 [expr {$x_vssm - $w}] [lindex $ms_ns 1] [expr {$x_vssm + $w}] $y_ms
 
 # VDDC sources of the NAND, I0, I3 and MPC
 # They take the drains' contact area pd, not ps, so that their Metal1 stops M1.b short of the VDD
@@ -182,12 +249,9 @@ foreach x [list $x_enb $x_vss0 $x_vss $x_y] {
     vddc_source $x $pd
 }
 
-# M1 and M6 drain on VDDC
-# Its cut sits as high as M6's, Cnt.c clear of the step in the Activ beside M6's gate.
+# M1A and M6 drain on VDDC
+# Its cut sits in the pad's 0.30, Cnt.c clear of the neck's step beside M1A's gate.
 vddc_drain $x_vddc $m6_nd
-
-# M1 gate contact, shifted left into the column
-mrl::pcont [expr {$x_vddc - 0.14}] $y_lo v
 
 # I2 source on VDD
 mrl::strap $x_vss2 0 $ps
@@ -233,10 +297,15 @@ gate_via $x_n1pc $y_n1pc
 
 # -- NQ --------------------------------------------------------------------
 
-# M3 source and drain, linked over M3's gate
+# M4's drain under M3 to the column of both decks
 mrl::dcont ndc $x_nqa {*}$nd
-mrl::dcont ndc $x_nqb {*}$nd
-mrl::wire m1 [list $x_nqa [lindex $nd 1] $x_nqa $y_nq $x_nqb $y_nq $x_nqb [lindex $nd 1]]
+mrl::dcont ndc $x_nqb {*}$m3_nd
+mrl::dcont ndc $x_nqb {*}$m2_nd
+mrl::wire m1 [list $x_nqa $y_link $x_nqb $y_link]
+
+# MPA's drain down to the column
+mrl::dcont pdc $x_nqp {*}$mpa_pd
+mrl::wire m1 [list $x_nqp [lindex $mpa_pd 0] $x_nqp $y_nqj $x_nqb $y_nqj $x_nqb $y_link]
 mrl::via1 $x_nqb $y_nq v h
 
 # Metal2 to the gates of I3, M6 and I2
@@ -247,21 +316,29 @@ mrl::wire m2 [list $x_vss $y_nq $x_nq6 $y_nq]
 
 # -- PU --------------------------------------------------------------------
 
-mrl::dcont pdc $x_nqa {*}$pd
-mrl::dcont ndc $x_pu {*}$nd
-mrl::wire m1 [list $x_nqa [lindex $pd 0] $x_nqa $y_pu $x_pu $y_pu $x_pu [lindex $nd 1]]
+# MPC's drain straight down to M2's
+mrl::dcont pdc $x_pu {*}$pd
+mrl::dcont ndc $x_pu {*}$m2_nd
+mrl::rect m1 [expr {$x_pu - $w}] [lindex $m2_nd 0] [expr {$x_pu + $w}] [lindex $pd 1]
 
 # -- X ---------------------------------------------------------------------
 
-# M1 source to M2 and M3 gates
-# X stands next to M2's drain and its GatPoly is kept narrow, because its parasitic capacitance
-# divides the bootstrap that M3 gives it.
-mrl::dcont ndc $x_x {*}$nd
-mrl::rect m1 [expr {$x_x - $w}] [lindex $nd 0] [expr {$x_x + $w}] $y_x
+# MS drains, M1C's source and the gate of M3 and M2
+# The gate leaves the decks in GatPoly under NQ's column, and MS's two drains join on Metal1 over
+# its VSS contact. X's wiring divides the bootstrap that M3 gives it, so it is kept short.
+foreach x [list $x_x $x_x2] {
+    mrl::dcont ndc $x {*}$ms_nd
+    mrl::rect m1 [expr {$x - $w}] [lindex $ms_nd 0] [expr {$x + $w}] $y_x
+}
+mrl::wire poly [list $g_x $y_x $x_x $y_x]
 mrl::pcont $x_x $y_x h
-set x_xup [expr {$g_m2 + $l_long / 2.0 - $gl2}]
-mrl::wire poly [list $x_x $y_xrun $x_xup $y_xrun $x_xup $y_bridge]
-mrl::wire poly [list $g_m2 $y_bridge $g_m3 $y_bridge]
+mrl::wire m1 [list $x_x $y_x $x_x2 $y_x]
+
+# -- XC1 and XC2 -----------------------------------------------------------
+
+foreach x [list $x_xc2 $x_xc1] {
+    mrl::dcont ndc $x {*}$m6_nd
+}
 
 # -- Y ---------------------------------------------------------------------
 
@@ -292,12 +369,14 @@ mrl::pin GATE m1 {*}$gate_pin input signal
 mrl::pin SLEEP_B m1 {*}$sleep_pin input signal
 mrl::pin Q m1 [expr {$x_q - $w}] [lindex $nd 0] [expr {$x_q + $w}] [lindex $pd 1] output signal
 mrl::tag N1 m2 $x_c 1.50
-mrl::tag NQ m1 $x_nqa 1.00
+mrl::tag NQ m1 $x_nqb 0.90
 mrl::tag N2 m1 $x_n2 1.89
 mrl::tag X m1 $x_x 1.00
 mrl::tag Y m1 $x_y 0.45
 mrl::tag EN m1 $x_en 1.89
 mrl::tag ENB m1 $x_enb 1.00
-mrl::tag PU m1 $x_pu 1.20
+mrl::tag PU m1 $x_pu 1.60
+mrl::tag XC1 m1 $x_xc1 0.65
+mrl::tag XC2 m1 $x_xc2 0.65
 
 mrl::finish

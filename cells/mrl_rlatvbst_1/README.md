@@ -92,10 +92,14 @@ The devices of the schematic are listed in the following table.
 | XMP1 | sg13_lv_pmos | 0.72 | 0.13 | - | TG1 PMOS, D to N1, gate ENB |
 | XMN2 | sg13_lv_nmos | 0.50 | 0.13 | - | TG2 NMOS, N2 to N1, gate ENB |
 | XMP2 | sg13_lv_pmos | 0.72 | 0.13 | - | TG2 PMOS, N2 to N1, gate EN |
-| XM1 | sg13_lv_nmos | 0.50 | 0.13 | VDDC | I1, VDDC to X, gate VDDC |
+| XM1A | sg13_lv_nmos | 0.15 | 0.13 | VDDC | I1, diode from VDDC to XC1 |
+| XM1B | sg13_lv_nmos | 0.15 | 0.13 | - | I1, diode from XC1 to XC2 |
+| XM1C | sg13_lv_nmos | 0.15 | 0.13 | - | I1, diode from XC2 to X |
+| XMS | sg13_lv_nmos | 1.20 | 0.13 | - | I1, off NMOS from X to VSS, gate VSS |
 | XMPC | sg13_lv_pmos | 0.72 | 0.13 | VDDC | I1, VDDC to PU, gate N1 |
+| XMPA | sg13_lv_pmos | 0.50 | 0.13 | through MPC | I1, PU to NQ, gate N1 |
 | XM2 | sg13_lv_nmos | 0.15 | 0.50 | through MPC | I1, PU to NQ, gate X |
-| XM3 | sg13_lv_nmos | 0.50 | 0.50 | - | I1, MOS capacitor, gate X, source and drain NQ |
+| XM3 | sg13_lv_nmos | 0.30 | 0.50 | - | I1, MOS capacitor, gate X, source and drain NQ |
 | XM4 | sg13_lv_nmos | 0.50 | 0.13 | - | I1, NQ to Y, gate N1 |
 | XM5 | sg13_lv_nmos | 0.50 | 0.13 | - | I1, Y to VSS, gate N1 |
 | XM6 | sg13_lv_nmos | 0.30 | 0.13 | VDDC | I1, VDDC to Y, gate NQ |
@@ -105,13 +109,19 @@ The devices of the schematic are listed in the following table.
 | XMP5 | sg13_lv_pmos | 0.72 | 0.13 | VDD | I2 pull-up |
 
 Every NMOS body is on VSS and every PMOS body on VDDC, as the template's wells set them. Each device has one
-finger. I1's NMOS take the sizes of `mrl_latvbst_1`, so the stage is the one studied there. MPC takes the
-frame's PMOS width.
+finger in the schematic. MS is drawn as two fingers of 0.60 um, which lvs merges into one device (section 6).
+I1 takes the sizes of the stage of `mrl_latvbst_1`, with VDDC in place of VDD, so the stage is the one studied
+there. MPC takes the frame's PMOS width.
+
+X starts three diode drops below VDDC, and MS bleeds it, so that X stays within the 1.6 V rating at 1.32 V when
+M3 bootstraps it. MPA, gated by N1 in series with MPC, carries NQ's rise, which M2 cannot do alone with X held
+that low.
 
 ### 3.1 Source of each connection
 
 The following table gives the source of each connection, in "mosretainlatch: architecture" (architecture in
-the table) and in the second review of the plan of "mosretainlatch: design review of the plan".
+the table), in the second review of the plan of "mosretainlatch: design review of the plan" and in the benches'
+datasheet (benches/README.md).
 
 | connection | source | text |
 |---|---|---|
@@ -119,6 +129,7 @@ the table) and in the second review of the plan of "mosretainlatch: design revie
 | TG1's D path and I2 on VDD | architecture, 2 | "On VDD: the D path into TG1 and the output inverter I2." |
 | SLEEP_B = 0 holds whatever GATE and D do | architecture, 2 | "SLEEP_B = 0 holds the state and closes TG1 whatever GATE and D do, also while VDD is off and they float." |
 | MPC from VDDC to M2's drain, gate N1 | second review of the plan, case 3 | "one way is a PMOS between VDDC and M2's drain, gate N1, body VDDC" |
+| M1 as three diodes, MS, MPA and M3 of 0.30 um | benches/README.md, stress | "The rows hold every pair to 1.6 V, whatever the model." |
 | the VB-ST stage and the frame | `mrl_latvbst_1` | as there, with M3's other plate on NQ |
 
 ## 4. Figures
@@ -206,37 +217,60 @@ while 19 sites are 9.12 um.
 
 ## 6. Layout
 
-The layout is built by Magic from the cell's layout script on the template. The Activ islands are listed from
-left to right in the following table.
+The layout is built by Magic from the cell's layout script on the template. It is 23 sites wide (11.04 um). The
+Activ islands are listed from left to right in the following table.
 
 | island | devices | x, NMOS row (um) | x, PMOS row (um) |
 |---|---|---|---|
 | 1 | NAND and I0 | 0.105 to 1.935 | 0.105 to 1.935 |
-| 2 | TG1, TG2, I3 and I1 but M1 and M6 | 2.145 to 6.815 | 2.145 to 4.995 |
-| 3 | M1 and M6 | 7.025 to 8.345 | none |
-| 4 | I2 | 8.555 to 9.365 | 8.555 to 9.365 |
+| 2 | TG1, TG2, I3, M5, M4 and M3, with MPC and MPA in the PMOS row | 2.145 to 5.965 | 2.145 to 5.565 |
+| 3 | M2, the upper deck over M3 | 4.725 to 5.965 | none |
+| 4 | MS, the diodes M1C, M1B and M1A, and M6 | 6.175 to 9.715 | none |
+| 5 | I2 | 9.925 to 10.735 | 9.925 to 10.735 |
 
 The contact columns of each island are shown below, left to right. A gate's net stands between bars, and the
-devices of I3, I1, M1 and M6 are named below their gates. NA has no contact.
+devices of I3 and I1 are named below their gates. NA has no contact.
 
 ```
-           NMOS row                                          PMOS row
-NAND, I0   ENB |GATE| NA |SLEEP_B| VSS |ENB| EN               VDDC |GATE| ENB |SLEEP_B| VDDC |ENB| EN
-TG1, TG2   D |EN| N1 |ENB| N2                                 D |ENB| N1 |EN| N2
-I3, I1     N2 |NQ| VSS |N1| Y |N1| NQ |X| NQ |X| PU           N2 |NQ| VDDC | VDDC |N1| PU
-              MN4       M5     M4     M3     M2                  MP4  (no gate)   MPC
-M1, M6     X |VDDC| VDDC |NQ| Y                               (no PMOS)
-                M1         M6
-I2         VSS |NQ| Q                                         VDD |NQ| Q
+NMOS row
+NAND, I0     ENB |GATE| NA |SLEEP_B| VSS |ENB| EN
+TG1, TG2     D |EN| N1 |ENB| N2
+I3, I1       N2 |NQ| VSS |N1| Y |N1| NQ |X| NQ
+                MN4       M5     M4     M3
+upper deck                         PU |X| NQ
+                                       M2
+MS to M6     X |VSS| VSS |VSS| X |XC2| XC2 |XC1| XC1 |VDDC| VDDC |NQ| Y
+                MS        MS       M1C       M1B        M1A          M6
+I2           VSS |NQ| Q
+
+PMOS row
+NAND, I0     VDDC |GATE| ENB |SLEEP_B| VDDC |ENB| EN
+TG1, TG2     D |ENB| N1 |EN| N2
+I3, I1       N2 |NQ| VDDC | VDDC |N1| PU |N1| NQ
+                MP4  (no gate)   MPC     MPA
+I2           VDD |NQ| Q
 ```
 
-The gates of the NAND, I0, I3 and I2 run through both rows. M3's and M2's gates are 0.50 um long. M2's channel
-(W = 0.15 um) is a neck at y = 0.65 to 0.80 um. The PMOS row over M5 is ungated diffusion between two VDDC
-contacts, and M4's gate runs on up as MPC's. No PMOS lies over M2, M3, M1 or M6.
+The gates of the NAND, I0, I3 and I2 run through both rows, and M4's gate runs on up as MPC's. The PMOS row over
+M5 is ungated diffusion between two VDDC contacts. MPA (W = 0.50 um) is a step at the top of the PMOS row, at
+y = 2.56 to 3.06 um. No PMOS lies over M3, M2, MS, the diodes or M6.
 
-M1 and M6 share their VDDC drain. M6 (W = 0.30 um) is a step of that island at the top of the row, at y = 0.50
-to 0.80 um, as M2's neck is. X's column stands next to M2's drain to keep X short, because X's wiring divides
-the bootstrap.
+M3 and M2 share one gate of L = 0.50 um at x = 5.345 um, which crosses two decks. M3's deck (W = 0.30 um) runs
+at y = 0.38 to 0.68 um from a step in M4's Activ. M2's deck runs at y = 1.01 to 1.31 um, 0.21 um (Act.b) above
+M4's Activ, and M2's channel (W = 0.15 um) is a neck at y = 1.16 to 1.31 um between contact pads of 0.30 um. The
+NQ contacts of both decks share the column at x = 5.815 um. PU's contact in the upper deck lies at x = 4.875 um,
+Gat.d clear of M4's gate, above M4's NQ contact at x = 4.845 um. Because the decks are stacked, M3 adds nothing
+to the row's width.
+
+MS is drawn as two fingers of W = 0.60 um at y = 0.30 to 0.90 um, with X on both sides and VSS between them.
+Its gates are joined in GatPoly and tied to the VSS column by a poly contact at (6.835, 1.12).
+
+The diodes M1C, M1B and M1A have their channels (W = 0.15 um) as necks at y = 0.65 to 0.80 um between contact
+pads of 0.30 x 0.30 um. Each Activ step lies Gat.d (0.07 um) from its gate, so the contacts beside a neck stand
+0.285 um from the gate's centre instead of 0.255 um. Each diode's gate is tied to the contact column on its
+right (XC2, XC1 and VDDC) by a poly contact at y = 1.02 um, shifted 0.14 um from the column towards the gate.
+
+M1A and M6 share their VDDC drain. M6 (W = 0.30 um) lies at y = 0.50 to 0.80 um, with Y's contact in it.
 
 Only I2's PMOS (MP5) takes its source from the VDD rail. Every other supply contact is on VDDC, through a Via1 on
 the band at y = 2.73 um.
@@ -254,17 +288,21 @@ The Metal2 runs are listed below.
 The nets are wired as follows.
 
 - N1 is a Metal2 C with arms at y = 0.53 and 2.31 um and an upright at x = 3.12 um, on the left of NQ's Via1 on
-  I3's gate. The upper arm runs on to a poly contact on M4's gate, which is MPC's, at (4.44, 1.89). M4's and
-  M5's gates join in GatPoly at y = 0.87 to 1.00 um. N1's wiring is 1.84 fF (extracted).
-- NQ joins M3's two NQ columns on Metal1 at y = 1.35 um. Metal2 at y = 1.35 um, from x = 3.68 to 8.595 um,
-  reaches a poly contact on a stub of I3's gate at (3.825, 1.35) and one at (8.45, 1.35) on the GatPoly from
-  M6's gate to I2's gate.
-- X runs on Metal1 from M1's source up to a poly contact at (7.175, 1.50), then in GatPoly at y = 1.35 to
-  1.48 um over the PU column and down into M2's gate. One GatPoly bridge joins M2's gate to M3's at y = 0.87 to
-  1.00 um.
-- Y runs on Metal2 at y = 0.65 um from the column between M4 and M5 (x = 4.335) to M6's source (x = 8.195).
-- PU runs from MPC's drain at x = 4.845 um on Metal1 down to y = 1.89 um and across to M2's drain at
-  x = 6.665 um.
+  I3's gate. The upper arm runs on to a poly contact on M4's gate, which is MPC's, at (4.47, 1.89). M4's and
+  M5's gates join in GatPoly at y = 0.87 to 1.00 um, and MPA's gate joins M4's at y = 2.035 to 2.165 um.
+- NQ joins M4's drain (x = 4.845 um) to the column of the decks (x = 5.815 um) on Metal1 at y = 0.44 to
+  0.60 um, under M3's gate. The run keeps 0.22 um (M1.e) to the VSS rail, because it is longer than 1.0 um.
+  MPA's drain at x = 5.415 um comes down on Metal1 to y = 1.95 um and across to the column. A Via1 at
+  (5.815, 1.35) puts the column on the Metal2 at y = 1.35 um, from x = 3.68 to 9.965 um, which reaches a poly
+  contact on a stub of I3's gate at (3.825, 1.35) and one at (9.82, 1.35) on the GatPoly from M6's gate to
+  I2's gate.
+- X leaves the gate of M3 and M2 upwards and runs in GatPoly at y = 1.535 to 1.665 um, under NQ's column, to a
+  poly contact at (6.325, 1.60) on MS's left drain. Metal1 at y = 1.60 um crosses over MS's VSS contact to its
+  right drain at x = 7.345 um, which is also M1C's source.
+- PU runs on Metal1 straight down at x = 4.875 um from MPC's drain, which is MPA's source, to M2's drain in the
+  upper deck.
+- Y runs on Metal2 at y = 0.65 um from the column between M4 and M5 (x = 4.335 um) to M6's source
+  (x = 9.565 um).
 - EN leaves I0 by its output strip at x = 1.785 um. A poly contact at (1.925, 1.10) and GatPoly at y = 1.10 um
   take it to TG1's NMOS gate, and the jog at y = 1.42 um to TG2's PMOS gate.
 - ENB joins the NAND's drains (x = 0.255 and 0.765) on Metal1 at y = 1.76 um, which ends on a poly contact on
@@ -272,14 +310,15 @@ The nets are wired as follows.
   contacts at (2.945, 1.02) and (2.665, 1.82).
 - GATE and SLEEP_B have poly contacts on the NAND's gates at (0.595, 1.10) and (1.075, 1.10).
 - VDDC has a Via1 at y = 2.73 um on the PMOS sources at x = 0.255, 1.275, 3.825 and 4.335 um, and on the shared
-  drain of M1 and M6 at x = 7.685 um. That drain's Metal1 rises from y = 0.52 um through the empty PMOS row, and
-  M1's gate is a poly contact at (7.545, 1.02) on that column.
+  drain of M1A and M6 at x = 9.055 um. That drain's Metal1 rises from y = 0.52 um through the empty PMOS row, and
+  M1A's gate is tied to it by its poly contact at (8.915, 1.02).
 
-The extracted wiring capacitance of X is split as in the following table.
+The wiring capacitance of X extracted by `signoff extract signoff/mosretainlatch.toml mrl_rlatvbst_1` is split
+as in the following table. N1's wiring in the same run is 1.98 fF.
 
-| net | total (fF) | VSS | VDDC | PU | NQ | the rest |
+| net | total (fF) | VSS | NQ | VDDC | XC2 | the rest |
 |---|---|---|---|---|---|---|
-| X | 0.90 | 0.41 | 0.20 | 0.15 | 0.08 | 0.06 |
+| X | 1.12 | 0.59 | 0.25 | 0.10 | 0.07 | 0.11 |
 
 ### 6.2 Labels
 
@@ -289,13 +328,15 @@ fault.
 | label | layer | place (um) |
 |---|---|---|
 | N1 | Metal2 | (3.12, 1.50) |
-| NQ | Metal1 | (4.845, 1.00) |
+| NQ | Metal1 | (5.815, 0.90) |
 | N2 | Metal1 | (3.315, 1.89) |
-| X | Metal1 | (7.175, 1.00) |
+| X | Metal1 | (6.325, 1.00) |
 | Y | Metal1 | (4.335, 0.45) |
 | EN | Metal1 | (1.785, 1.89) |
 | ENB | Metal1 | (0.255, 1.00) |
-| PU | Metal1 | (6.665, 1.20) |
+| PU | Metal1 | (4.875, 1.60) |
+| XC1 | Metal1 | (8.485, 0.65) |
+| XC2 | Metal1 | (7.915, 0.65) |
 
 ## 7. Sizes and the study behind them
 
