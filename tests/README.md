@@ -15,6 +15,7 @@ Each test file and the document that describes its cases are listed below.
 | `implants.test` | the template's pSD in place of Magic's | magic/README.md |
 | `benches.test` | the bench decks' arithmetic on behavioural stand-ins | benches/README.md, section 4 |
 | `retention.test` | the retention bench on patched copies of the project | benches/README.md, section 4 |
+| `stress.test` | the stress bench's post script on small cases, and the stress bench against the bootstrap bench | benches/README.md, section 4 |
 | `study.test` | the study runner and the latch study's preparation | study/README.md |
 | `vbst_variants.test` | the netlist variants of the VB-ST and retention studies | study/README.md |
 | `liberty.test` | the Liberty writer | char/README.md |
