@@ -72,13 +72,13 @@ set ms_c   [list [expr {$ms_g1 - $mrl::t::cont_gate - $mrl::t::cont}] [expr {$ms
 set ms_y1  [expr {[lindex $ms_c 0] - $mrl::t::act_cont}]
 set ms_gy  [expr {($ms_g1 + $ms_g2) / 2.0}]
 
-# MPC and MPA above M2, PU shared
-set g_mpc  [expr {$x_pu - $pc}]
-set x_pv   [expr {$g_mpc - $pc}]
-set g_mpa  [expr {$x_pu + $pc_n}]
-set x_pnq  [expr {$g_mpa + $pc}]
-set mpa_y1 [expr {$p2 - 0.50}]
-set pnq_c  [list [expr {$mpa_y1 + $mrl::t::act_cont}] $mrl::t::dc_hi]
+# MPC and MPQ right of PU, VDD shared
+set g_mpc  [expr {$x_pu + $pc}]
+set x_pv   [expr {$g_mpc + $pc}]
+set g_mpq  [expr {$x_pv + $pc_n}]
+set x_pnq  [expr {$g_mpq + $pc}]
+set mpq_y1 [expr {$p2 - 0.50}]
+set pnq_c  [list [expr {$mpq_y1 + $mrl::t::act_cont}] $mrl::t::dc_hi]
 
 # Heights between the rows
 set y_gate   1.10   ;# GATE run from I0 to TG1's NMOS gate, and the pin contact
@@ -99,18 +99,14 @@ set y_nq1    1.69   ;# NQ Metal2 right of N1's column, and its contact on M6's g
 set y_under  2.12   ;# N1 contact and NQ Via1 under the PMOS row, Cnt.e below it and Mn.b above NQ
 set y_n1hi   2.31   ;# N1 Metal2 upper arm, below the VDDC band (template band-m2)
 set y_bridge  [expr {$n2 + $gat_d + $gl2}]   ;# M4-M5 and M2-M3 bridges, Gat.d above the Activ
-set y_pbridge [expr {$p1 - $gat_d - $gl2}]   ;# MPC-MPA bridge, Gat.d below the Activ
-
-# MPC source contact
-# It stops M1.b above the Metal1 of N1's Via1 under the PMOS row.
-set pv_c   [list [expr {$y_under + 0.145 + $mrl::t::m1_space + $mrl::t::m1_end}] $mrl::t::dc_hi]
+set y_pbridge [expr {$p1 - $gat_d - $gl2}]   ;# N1 bridge to MPC and MPQ, Gat.d below the Activ
 
 # Off-centre poly contacts
 # Each pad keeps Gat.b to the next gate, and each Metal1 keeps M1.b to the next column.
 set x_gpc  [expr {$g_i2 + $gl2 + $mrl::t::gate_space + $pad}]         ;# GATE on I0's gate, Gat.b right of I2's
 set x_nq2  [expr {$g_i0 - $gl2 - $mrl::t::gate_space - $pad}]         ;# NQ on I2's gate, Gat.b left of I0's
 set x_gbpc [expr {$x_d - 2 * $w - $mrl::t::m1_space}]                 ;# GATEB, M1.b left of D's column
-set x_n1pc [expr {$x_pu - $w - $mrl::t::m1_space - 0.105}]            ;# N1 on MPC's gate, M1.b left of PU
+set x_n1pc [expr {$x_pu - $w - $mrl::t::m1_space - 0.105}]            ;# N1 to MPC and MPQ, M1.b left of PU
 set x_m6pc [expr {$x_y6 - 0.14}]                                      ;# NQ on M6's gate, over Y's column
 set x_mspc [expr {$ms_x2 + $gat_d + $pad}]                            ;# VSS on MS's gate, Gat.d right of MS
 
@@ -179,10 +175,10 @@ mrl::diff ndiff [expr {$x_vdd - $ac}] [expr {$x_y6 + $ac}] $up_y1 $up_y2
 mrl::diff ndiff $ms_x1 $ms_x2 $ms_y1 $ms_y2
 mrl::diff ndiff $ms_x1 [expr {$x_x + $ac}] $ms_y2 $up_y1
 
-# MPC and MPA, necked at MPA
-set pstep  [expr {$g_mpa - $gl2 - $gat_d}]
-mrl::diff pdiff [expr {$x_pv - $ac}] $pstep $p1 $p2
-mrl::diff pdiff $pstep [expr {$x_pnq + $ac}] $mpa_y1 $p2
+# MPC and MPQ, necked at MPQ
+set pstep  [expr {$g_mpq - $gl2 - $gat_d}]
+mrl::diff pdiff [expr {$x_pu - $ac}] $pstep $p1 $p2
+mrl::diff pdiff $pstep [expr {$x_pnq + $ac}] $mpq_y1 $p2
 
 # -- Gates -----------------------------------------------------------------
 
@@ -204,10 +200,10 @@ mrl::wire poly [list $g_m5 $y_bridge $g_m4 $y_bridge]
 mrl::gate $g_m3 [expr {$m3_y1 - $cap}] [expr {$y_bridge + $gl2}] $l_long
 mrl::gate $g_m2 [expr {$m2_y1 - $cap}] [expr {$y_xv + $pad}] $l_long
 
-# MPC and MPA, joined under the Activ
+# MPC and MPQ, fed under the Activ from N1's contact left of PU
 mrl::gate $g_mpc [expr {$y_pbridge - $gl2}] $top
-mrl::gate $g_mpa [expr {$y_pbridge - $gl2}] $top
-mrl::wire poly [list $g_mpc $y_pbridge $g_mpa $y_pbridge]
+mrl::gate $g_mpq [expr {$y_pbridge - $gl2}] $top
+mrl::wire poly [list $x_n1pc $y_pbridge $g_mpq $y_pbridge]
 
 # -- Supplies --------------------------------------------------------------
 
@@ -217,8 +213,8 @@ foreach x [list $x_vss0 $x_vss] {
     mrl::strap $x 0 $ps
 }
 
-# MPC source
-mrl::strap $x_pv 0 $pv_c
+# MPC and MPQ source
+mrl::strap $x_pv 0 $ps
 
 # M1A and M6 drain to VDD
 mrl::dcont ndc $x_vdd {*}$uc
@@ -277,7 +273,7 @@ mrl::wire m1 [list $x_nqa [lindex $nd_m3 1] $x_nqa $y_link $x_nqb $y_link $x_nqb
 mrl::rect m1 [expr {$x_nqa - 0.105}] $y_link [expr {$x_nqa + 0.105}] $y_nq1
 mrl::via1 $x_nqa $y_nq1 v h
 
-# MPA drain
+# MPQ drain
 mrl::dcont pdc $x_pnq {*}$pnq_c
 mrl::rect m1 [expr {$x_pnq - $w}] $y_under [expr {$x_pnq + $w}] [lindex $pnq_c 0]
 mrl::via1 $x_pnq $y_under v h
@@ -332,7 +328,7 @@ mrl::rect poly $x_y [expr {$y_n1b - $pad}] $g_m4 [expr {$y_n1b + $pad}]
 mrl::rect m1 [expr {$x_y - $w}] $y_n1b [expr {$x_y + $w}] $y_n1hi
 mrl::via1 $x_y $y_n1hi v h
 
-# Upper arm on to MPC's gate
+# Upper arm on to the gates of MPC and MPQ
 mrl::wire m2 [list $x_n1 $y_n1hi $x_n1pc $y_n1hi $x_n1pc $y_under]
 gate_via $x_n1pc $y_under v
 mrl::rect m1 [expr {$x_n1pc - 0.105}] [expr {$y_under - 0.285}] \

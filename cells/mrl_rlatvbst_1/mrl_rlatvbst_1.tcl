@@ -52,9 +52,11 @@ set x_vss2 [expr {$x_y6 + $gap}]
 set g_i2   [expr {$x_vss2 + $pc}]
 set x_q    [expr {$g_i2 + $pc}]
 
-# MPA in the PMOS row
-set g_mpa  [expr {$x_pu + $pn}]
-set x_nqp  [expr {$g_mpa + $pc}]
+# MPC and MPQ right of PU, VDDC shared
+set g_mpc  [expr {$x_pu + $pc}]
+set x_vq   [expr {$g_mpc + $pc}]
+set g_mpq  [expr {$x_vq + $pn}]
+set x_nqp  [expr {$g_mpq + $pc}]
 
 # Rows of the small NMOS
 # M3 (W = 0.30) is a lower deck and M2 an upper deck under one gate, X, with their NQ contacts in
@@ -74,9 +76,9 @@ set m1_nk [expr {$n2 - 0.15}]
 set m6_y1 [expr {$n2 - 0.30}]
 set m6_nd [list [expr {$m6_y1 + $mrl::t::act_cont}] [lindex $nd 1]]
 
-# MPA channel at the top of the PMOS row
-set mpa_y1 [expr {$p2 - 0.50}]
-set mpa_pd [list [expr {$mpa_y1 + $mrl::t::act_cont}] [lindex $pd 1]]
+# MPQ channel at the top of the PMOS row
+set mpq_y1 [expr {$p2 - 0.50}]
+set mpq_pd [list [expr {$mpq_y1 + $mrl::t::act_cont}] [lindex $pd 1]]
 
 # Heights between the rows
 set y_gate 1.10     ;# GATE, SLEEP_B and EN contacts, EN GatPoly to TG1's NMOS gate
@@ -92,8 +94,8 @@ set y_ms   1.12     ;# VSS contact on the gates of MS
 set y_nq   1.35     ;# NQ Metal2 and its contacts
 set y_x    1.60     ;# X GatPoly, contact and Metal1 link, Gat.b above MS's contact pad
 set y_n1pc 1.89     ;# N1 contact on M4's gate
-set y_nqj  1.95     ;# NQ Metal1 from MPA's drain to the column of the decks
-set y_n1br 2.10     ;# N1 GatPoly from M4's gate to MPA's
+set y_nqj  1.95     ;# NQ Metal1 from MPQ's drain to the column of the decks
+set y_n1br 2.10     ;# N1 GatPoly from M4's gate to MPC's and MPQ's
 set y_n1hi 2.31     ;# N1 Metal2 below the VDDC band (template band-m2)
 set y_bridge [expr {$n2 + $gat_d + $gl2}]                       ;# M4-M5 bridge, Gat.d above the Activ
 
@@ -176,10 +178,13 @@ foreach x [list $x_pu $x_nqb] {
     mrl::diff ndiff [expr {$x - $ac}] [expr {$x + $ac}] $m2_y1 $m2_y2
 }
 
-# TG1, TG2, I3, MPC and MPA, stepped down to MPA's width
-set step_p [expr {$g_mpa - $gl2 - $gat_d}]
-mrl::diff pdiff [expr {$x_d - $ac}] $step_p $p1 $p2
-mrl::diff pdiff $step_p [expr {$x_nqp + $ac}] $mpa_y1 $p2
+# TG1, TG2 and I3
+mrl::diff pdiff [expr {$x_d - $ac}] [expr {$x_vss + $ac}] $p1 $p2
+
+# MPC and MPQ, stepped down to MPQ's width
+set step_p [expr {$g_mpq - $gl2 - $gat_d}]
+mrl::diff pdiff [expr {$x_pu - $ac}] $step_p $p1 $p2
+mrl::diff pdiff $step_p [expr {$x_nqp + $ac}] $mpq_y1 $p2
 
 # MS, the diodes and M6
 set step_ms [expr {$g_m1c - $gl2 - $gat_d}]
@@ -199,19 +204,20 @@ mrl::diff pdiff [expr {$x_vss2 - $ac}] [expr {$x_q + $ac}] $p1 $p2
 set bottom [expr {$n1 - $cap}]
 set top    [expr {$p2 + $cap}]
 
-# NAND, I0, I3, M4 with MPC, and I2 through both rows
-foreach g [list $g_g $g_sb $g_i0 $g_i3 $g_m4 $g_i2] {
+# NAND, I0, I3 and I2 through both rows
+foreach g [list $g_g $g_sb $g_i0 $g_i3 $g_i2] {
     mrl::gate $g $bottom $top
 }
 
-# M5, bridged to M4
-# The PMOS row over M5 is ungated diffusion between two VDDC contacts.
+# M4 and M5, bridged
+mrl::gate $g_m4 $bottom [expr {$y_n1br + $gl2}]
 mrl::gate $g_m5 $bottom [expr {$y_bridge + $gl2}]
 mrl::wire poly [list $g_m4 $y_bridge $g_m5 $y_bridge]
 
-# MPA, joined to M4's gate above the decks
-mrl::gate $g_mpa [expr {$y_n1br - $gl2}] $top
-mrl::wire poly [list $g_m4 $y_n1br $g_mpa $y_n1br]
+# MPC and MPQ, joined to M4's gate above the decks
+mrl::gate $g_mpc [expr {$y_n1br - $gl2}] $top
+mrl::gate $g_mpq [expr {$y_n1br - $gl2}] $top
+mrl::wire poly [list $g_m4 $y_n1br $g_mpq $y_n1br]
 
 # M3 and M2, one gate of L = 0.50 through both decks
 mrl::gate $g_x [expr {$m3_y1 - $cap}] [expr {$y_x + $gl2}] $l_long
@@ -242,10 +248,10 @@ foreach x [list $x_vss0 $x_vss $x_vss2] {
 mrl::strap $x_vssm 1 $ms_ns
 mrl::rect m1 [expr {$x_vssm - $w}] [lindex $ms_ns 1] [expr {$x_vssm + $w}] $y_ms
 
-# VDDC sources of the NAND, I0, I3 and MPC
+# VDDC sources of the NAND, I0, I3, MPC and MPQ
 # They take the drains' contact area pd, not ps, so that their Metal1 stops M1.b short of the VDD
 # rail.
-foreach x [list $x_enb $x_vss0 $x_vss $x_y] {
+foreach x [list $x_enb $x_vss0 $x_vss $x_vq] {
     vddc_source $x $pd
 }
 
@@ -303,9 +309,9 @@ mrl::dcont ndc $x_nqb {*}$m3_nd
 mrl::dcont ndc $x_nqb {*}$m2_nd
 mrl::wire m1 [list $x_nqa $y_link $x_nqb $y_link]
 
-# MPA's drain down to the column
-mrl::dcont pdc $x_nqp {*}$mpa_pd
-mrl::wire m1 [list $x_nqp [lindex $mpa_pd 0] $x_nqp $y_nqj $x_nqb $y_nqj $x_nqb $y_link]
+# MPQ's drain down to the column
+mrl::dcont pdc $x_nqp {*}$mpq_pd
+mrl::wire m1 [list $x_nqp [lindex $mpq_pd 0] $x_nqp $y_nqj $x_nqb $y_nqj $x_nqb $y_link]
 mrl::via1 $x_nqb $y_nq v h
 
 # Metal2 to the gates of I3, M6 and I2

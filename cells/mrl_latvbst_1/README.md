@@ -74,7 +74,7 @@ The devices of the schematic are listed in the following table.
 | XM1C | sg13_lv_nmos | 0.15 | 0.13 | I1, diode from XC2 to X |
 | XMS | sg13_lv_nmos | 1.20 | 0.13 | I1, X to VSS, gate VSS |
 | XMPC | sg13_lv_pmos | 0.72 | 0.13 | I1, VDD to PU, gate N1 |
-| XMPA | sg13_lv_pmos | 0.50 | 0.13 | I1, PU to NQ, gate N1 |
+| XMPQ | sg13_lv_pmos | 0.50 | 0.13 | I1, VDD to NQ, gate N1 |
 | XM2 | sg13_lv_nmos | 0.15 | 0.50 | I1, PU to NQ, gate X |
 | XM3 | sg13_lv_nmos | 0.30 | 0.50 | I1, MOS capacitor, gate X, source and drain NQ |
 | XM4 | sg13_lv_nmos | 0.50 | 0.13 | I1, NQ to Y, gate N1 |
@@ -91,8 +91,9 @@ finger.
 I1 is drawn to keep every terminal pair within the kit's 1.6 V rating at VDD = 1.32 V. The paper's M1 charged X
 to about one threshold below VDD, and M3's bootstrap then took X well past the rating. Here X rests where the
 current of the three diodes meets the leakage of MS, which is always off, and M3 lifts X from that level. M2
-alone cannot pull NQ up with X held that low, so MPC and MPA in series carry NQ's rise while N1 is low. While N1
-is high, MPC is off and cuts the path from VDD through M2, so M4 and M5 no longer fight M2 in that state.
+alone cannot pull NQ up with X held that low, so MPQ, from VDD to NQ, carries NQ's rise while N1 is low. While
+N1 is high, MPQ is off, and MPC cuts the path from VDD through M2, so M4 and M5 no longer fight M2 in that
+state.
 
 ### 3.1 Source of each connection
 
@@ -109,7 +110,7 @@ The following table gives the source of each.
 | M6 holds Y at VDD - Vth6 while NQ is high | paper, 3.2 | "The transistor M6 is in its ON state, which drives node y to VDD-Vth6" |
 | M4 and M5 gated by N1 | architecture, 2 | "M4 (drain NQ, source Y) and M5 (drain Y, source VSS) are the pull-down stack, both gated by N1" |
 | M3's other plate on NQ | this cell's study (section 7) | the text leaves it open ("the voltage collected from V_Y and passed to the output node") |
-| M1 as three diodes, MS, MPC and MPA, M2's drain on PU | this cell's schematic | the stage within the 1.6 V rating, which departs from the paper's NMOS-only stage |
+| M1 as three diodes, MS, MPC and MPQ, M2's drain on PU | this cell's schematic | the stage within the 1.6 V rating, which departs from the paper's NMOS-only stage |
 | the rest of the frame, devices, L and bodies | architecture, 2 and 3 | as for `mrl_latref_1` |
 
 ## 4. Figures
@@ -206,9 +207,9 @@ The paper's VB-ST latch is 1.35 times its reference latch in area (its section 4
 The layout is built by Magic from the cell's layout script on the template, 19 sites wide (9.12 x 3.36 um).
 The pins stand left of every Metal2 run but NQ's, so that a router reaches them.
 
-I1 lies right of I3. M5 to M2 continue the main NMOS island, and MPC and MPA stand in the PMOS row above M2. The
-diodes, M6 and X's column stand in an upper NMOS row between the NMOS row and the well edge, and MS lies on its
-side under that row. The Activ islands are listed from left to right in the following table.
+I1 lies right of I3. M5 to M2 continue the main NMOS island, and MPC and MPQ stand in the PMOS row right of PU's
+column. The diodes, M6 and X's column stand in an upper NMOS row between the NMOS row and the well edge, and MS
+lies on its side under that row. The Activ islands are listed from left to right in the following table.
 
 | island | devices | x (um) | y (um) |
 |---|---|---|---|
@@ -216,7 +217,7 @@ side under that row. The Activ islands are listed from left to right in the foll
 | 1, PMOS | I2 and I0 | 0.105 to 1.425 | 2.34 to 3.06 |
 | 2, NMOS | TG1, TG2, I3, M5, M4, M3 and M2 | 1.635 to 6.305 | 0.30 to 0.80 |
 | 2, PMOS | TG1, TG2 and I3 | 1.635 to 3.465 | 2.34 to 3.06 |
-| 3, PMOS | MPC and MPA | 5.495 to 6.845 | 2.34 to 3.06 |
+| 3, PMOS | MPC and MPQ | 6.005 to 7.355 | 2.34 to 3.06 |
 | 4, NMOS | M1C, M1B, M1A, M6 and MS | 6.405 to 8.925 | 0.16 to 1.37 |
 
 The contact columns of each island are shown below, left to right. A gate's net stands between bars, and the
@@ -228,8 +229,8 @@ I2, I0     Q |NQ| VSS |GATE| GATEB                                Q |NQ| VDD |GA
 TG1, TG2   D |GATE| N1 |GATEB| N2                                 D |GATEB| N1 |GATE| N2
 I3, I1     N2 |NQ| VSS |N1| Y |N1| NQ |X| NQ |X| PU                N2 |NQ| VDD
               MN4       M5     M4    M3    M2
-MPC, MPA                                                          VDD |N1| PU |N1| NQ
-                                                                      MPC     MPA
+MPC, MPQ                                                          PU |N1| VDD |N1| NQ
+                                                                     MPC      MPQ
 upper row  X |XC2| XC2 |XC1| XC1 |VDD| VDD |NQ| Y
              M1C         M1B         M1A       M6
 MS         X above, gate VSS across, VSS below
@@ -239,9 +240,9 @@ I2 and I0 share their source column, and I3 and M5 share their VSS column. TG1 a
 island of `mrl_latref_1`. M3's and M2's gates are 0.50 um long. M3's channel (W = 0.30 um) takes the top of the
 Activ at y = 0.50 to 0.80 um, and each NQ column beside it holds one cut within that height, so that M3 keeps
 the pitch of Cnt.f. M2's channel (W = 0.15 um) is a neck at y = 0.65 to 0.80 um, and the wide Activ is stepped
-back from its gate by Gat.d. PU is one column through both rows at x = 6.155 um, with M2's drain below and the
-node between MPC and MPA above. MPA's channel (W = 0.50 um) is a neck at the top of the PMOS Activ, y = 2.56 to
-3.06 um.
+back from its gate by Gat.d. PU is one column through both rows at x = 6.155 um, with M2's drain below and
+MPC's drain above, at the left end of the PMOS island. MPC and MPQ share the VDD contact at x = 6.665 um.
+MPQ's channel (W = 0.50 um) is a neck at the top of the PMOS Activ, y = 2.56 to 3.06 um.
 
 The upper row's Activ runs from y = 1.07 to 1.37 um. Its top keeps NW.d (0.31 um) to the NWell at y = 1.68 um,
 and its gates keep pSD.j (0.30 um) to the pSD band. The diodes' channels (W = 0.15 um) are necks at y = 1.22 to
@@ -261,7 +262,7 @@ x = 6.555 um, and the upper row then sets the cell's width.
 The Metal2 runs are listed below. None of them crosses a pin below y = 1.80 um.
 
 - NQ is the one net that leaves I1 for the left. It runs at y = 1.90 um from x = 0.48 to 2.40 um, over the
-  pins, and at 1.69 um from there to 8.78 um. A stub at x = 6.695 um rises from it to 2.12 um.
+  pins, and at 1.69 um from there to 8.78 um. A stub at x = 7.205 um rises from it to 2.12 um.
 - N1 runs at 1.07 um (lower arm) and 2.31 um (upper arm, below the VDDC band).
 - X runs at 1.22 um from x = 5.685 to 6.555 um.
 - Y runs at 0.57 um from x = 3.825 to 8.775 um and rises there to 1.20 um.
@@ -270,12 +271,13 @@ The nets are wired as follows.
 
 - N1 has a Via1 on each of the transmission gates' N1 contacts (y = 0.53 and 2.31 um). The lower arm ends on a
   poly contact on the M4-M5 bridge at (3.825, 1.07), and Metal1 rises from that contact to the upper arm. The
-  upper arm runs on to a poly contact at (5.79, 2.12) on MPC's gate, which a GatPoly bridge at y = 2.14 to
-  2.27 um joins to MPA's. M4's and M5's gates join in GatPoly at y = 0.87 to 1.00 um.
+  upper arm runs on to a poly contact at (5.79, 2.12) left of PU's column. From there a GatPoly bridge at
+  y = 2.14 to 2.27 um passes under PU's Activ to the gates of MPC and MPQ. M4's and M5's gates join in GatPoly
+  at y = 0.87 to 1.00 um.
 - NQ joins M3's two NQ columns on Metal1 at y = 1.35 um over M3's gate. The left column rises to a Via1 at
   (4.335, 1.69). Metal2 carries NQ to poly contacts on I3's gate (3.315, 1.69), I2's gate (0.625, 1.90) and M6's
-  gate (8.635, 1.69), and to MPA's drain through a Via1 at (6.695, 2.12).
-- PU is the Metal1 column at x = 6.155 um, from M2's drain to the contact between MPC's and MPA's gates.
+  gate (8.635, 1.69), and to MPQ's drain through a Via1 at (7.205, 2.12).
+- PU is the Metal1 column at x = 6.155 um, from M2's drain to MPC's drain.
 - X leaves M2's gate, which runs up to a poly contact at (5.685, 1.22), on Metal2 to the upper row's X column.
   MS's drain joins X in Activ. One GatPoly bridge joins M2's gate to M3's at y = 0.87 to 1.00 um. The fault
   patches change the statement of the layout script that draws this bridge.
@@ -283,8 +285,7 @@ The nets are wired as follows.
   the upper row.
 - XC1 and XC2 each reach a diode's gate on Metal1 within their own column.
 - The upper row's VDD column holds the drains of M1A and M6 and M1A's gate contact, and it rises on Metal1 to the
-  rail. MPC's source contact is strapped up to the rail and starts M1.b above the Metal1 of N1's Via1 at
-  y = 2.12 um.
+  rail. The VDD contact of MPC and MPQ is strapped up to the rail.
 - MS's source contacts and its gate contact reach the VSS rail on Metal1.
 - GATE is I0's gate. A GatPoly run at y = 1.10 um under GATEB's and D's columns takes it to TG1's NMOS gate, and
   a jog takes it to TG2's PMOS gate. The pin's poly contact sits on I0's gate at (0.905, 1.10).
@@ -297,9 +298,9 @@ of `signoff extract signoff/mosretainlatch.toml mrl_latvbst_1` (Magic, wiring ca
 
 | net | total (fF) | VSS | N1 | VDDC | VDD | Y | NQ | X | PU | other nets |
 |---|---|---|---|---|---|---|---|---|---|---|
-| NQ | 3.52 | 0.57 | 0.87 | 0.59 | 0.30 | 0.27 | - | 0.32 | 0.14 | 0.47 |
-| X | 1.04 | 0.31 | 0.03 | 0.02 | 0.01 | 0.14 | 0.32 | - | 0.15 | 0.04 |
-| PU | 0.67 | 0.08 | 0.12 | 0.04 | 0.10 | 0.02 | 0.14 | 0.15 | - | 0.02 |
+| NQ | 3.51 | 0.57 | 0.87 | 0.59 | 0.37 | 0.27 | - | 0.31 | 0.06 | 0.48 |
+| X | 1.03 | 0.31 | 0.03 | 0.02 | 0.01 | 0.14 | 0.31 | - | 0.15 | 0.04 |
+| PU | 0.62 | 0.08 | 0.12 | 0.05 | 0.11 | 0.02 | 0.06 | 0.15 | - | 0.01 |
 
 ### 6.2 Labels
 

@@ -97,7 +97,7 @@ The devices of the schematic are listed in the following table.
 | XM1C | sg13_lv_nmos | 0.15 | 0.13 | - | I1, diode from XC2 to X |
 | XMS | sg13_lv_nmos | 1.20 | 0.13 | - | I1, off NMOS from X to VSS, gate VSS |
 | XMPC | sg13_lv_pmos | 0.72 | 0.13 | VDDC | I1, VDDC to PU, gate N1 |
-| XMPA | sg13_lv_pmos | 0.50 | 0.13 | through MPC | I1, PU to NQ, gate N1 |
+| XMPQ | sg13_lv_pmos | 0.50 | 0.13 | VDDC | I1, VDDC to NQ, gate N1 |
 | XM2 | sg13_lv_nmos | 0.15 | 0.50 | through MPC | I1, PU to NQ, gate X |
 | XM3 | sg13_lv_nmos | 0.30 | 0.50 | - | I1, MOS capacitor, gate X, source and drain NQ |
 | XM4 | sg13_lv_nmos | 0.50 | 0.13 | - | I1, NQ to Y, gate N1 |
@@ -114,7 +114,7 @@ I1 takes the sizes of the stage of `mrl_latvbst_1`, with VDDC in place of VDD, s
 there. MPC takes the frame's PMOS width.
 
 X starts three diode drops below VDDC, and MS bleeds it, so that X stays within the 1.6 V rating at 1.32 V when
-M3 bootstraps it. MPA, gated by N1 in series with MPC, carries NQ's rise, which M2 cannot do alone with X held
+M3 bootstraps it. MPQ, from VDDC to NQ and gated by N1, carries NQ's rise, which M2 cannot do alone with X held
 that low.
 
 ### 3.1 Source of each connection
@@ -129,7 +129,7 @@ datasheet (benches/README.md).
 | TG1's D path and I2 on VDD | architecture, 2 | "On VDD: the D path into TG1 and the output inverter I2." |
 | SLEEP_B = 0 holds whatever GATE and D do | architecture, 2 | "SLEEP_B = 0 holds the state and closes TG1 whatever GATE and D do, also while VDD is off and they float." |
 | MPC from VDDC to M2's drain, gate N1 | second review of the plan, case 3 | "one way is a PMOS between VDDC and M2's drain, gate N1, body VDDC" |
-| M1 as three diodes, MS, MPA and M3 of 0.30 um | benches/README.md, stress | "The rows hold every pair to 1.6 V, whatever the model." |
+| M1 as three diodes, MS, MPQ and M3 of 0.30 um | benches/README.md, stress | "The rows hold every pair to 1.6 V, whatever the model." |
 | the VB-ST stage and the frame | `mrl_latvbst_1` | as there, with M3's other plate on NQ |
 
 ## 4. Figures
@@ -223,10 +223,11 @@ Activ islands are listed from left to right in the following table.
 | island | devices | x, NMOS row (um) | x, PMOS row (um) |
 |---|---|---|---|
 | 1 | NAND and I0 | 0.105 to 1.935 | 0.105 to 1.935 |
-| 2 | TG1, TG2, I3, M5, M4 and M3, with MPC and MPA in the PMOS row | 2.145 to 5.965 | 2.145 to 5.565 |
-| 3 | M2, the upper deck over M3 | 4.725 to 5.965 | none |
-| 4 | MS, the diodes M1C, M1B and M1A, and M6 | 6.175 to 9.715 | none |
-| 5 | I2 | 9.925 to 10.735 | 9.925 to 10.735 |
+| 2 | TG1, TG2, I3, M5, M4 and M3 (TG1, TG2 and I3 in the PMOS row) | 2.145 to 5.965 | 2.145 to 3.975 |
+| 3 | MPC and MPQ | none | 4.725 to 6.075 |
+| 4 | M2, the upper deck over M3 | 4.725 to 5.965 | none |
+| 5 | MS, the diodes M1C, M1B and M1A, and M6 | 6.175 to 9.715 | none |
+| 6 | I2 | 9.925 to 10.735 | 9.925 to 10.735 |
 
 The contact columns of each island are shown below, left to right. A gate's net stands between bars, and the
 devices of I3 and I1 are named below their gates. NA has no contact.
@@ -246,14 +247,17 @@ I2           VSS |NQ| Q
 PMOS row
 NAND, I0     VDDC |GATE| ENB |SLEEP_B| VDDC |ENB| EN
 TG1, TG2     D |ENB| N1 |EN| N2
-I3, I1       N2 |NQ| VDDC | VDDC |N1| PU |N1| NQ
-                MP4  (no gate)   MPC     MPA
+I3           N2 |NQ| VDDC
+                MP4
+MPC, MPQ     PU |N1| VDDC |N1| NQ
+                MPC       MPQ
 I2           VDD |NQ| Q
 ```
 
-The gates of the NAND, I0, I3 and I2 run through both rows, and M4's gate runs on up as MPC's. The PMOS row over
-M5 is ungated diffusion between two VDDC contacts. MPA (W = 0.50 um) is a step at the top of the PMOS row, at
-y = 2.56 to 3.06 um. No PMOS lies over M3, M2, MS, the diodes or M6.
+The gates of the NAND, I0, I3 and I2 run through both rows. M4's gate stops under the PMOS row, and GatPoly
+takes it on to the gates of MPC and MPQ. MPC and MPQ share the VDDC contact at x = 5.385 um, with PU at the
+island's left end, over M2's PU contact, and NQ at its right end (x = 5.925 um). MPQ (W = 0.50 um) is a step at
+the top of the PMOS row, at y = 2.56 to 3.06 um. No PMOS lies over M5, M4, MS, the diodes or M6.
 
 M3 and M2 share one gate of L = 0.50 um at x = 5.345 um, which crosses two decks. M3's deck (W = 0.30 um) runs
 at y = 0.38 to 0.68 um from a step in M4's Activ. M2's deck runs at y = 1.01 to 1.31 um, 0.21 um (Act.b) above
@@ -288,19 +292,18 @@ The Metal2 runs are listed below.
 The nets are wired as follows.
 
 - N1 is a Metal2 C with arms at y = 0.53 and 2.31 um and an upright at x = 3.12 um, on the left of NQ's Via1 on
-  I3's gate. The upper arm runs on to a poly contact on M4's gate, which is MPC's, at (4.47, 1.89). M4's and
-  M5's gates join in GatPoly at y = 0.87 to 1.00 um, and MPA's gate joins M4's at y = 2.035 to 2.165 um.
+  I3's gate. The upper arm runs on to a poly contact on M4's gate at (4.47, 1.89). M4's and M5's gates join in
+  GatPoly at y = 0.87 to 1.00 um, and GatPoly at y = 2.035 to 2.165 um takes M4's gate on to MPC's and MPQ's.
 - NQ joins M4's drain (x = 4.845 um) to the column of the decks (x = 5.815 um) on Metal1 at y = 0.44 to
   0.60 um, under M3's gate. The run keeps 0.22 um (M1.e) to the VSS rail, because it is longer than 1.0 um.
-  MPA's drain at x = 5.415 um comes down on Metal1 to y = 1.95 um and across to the column. A Via1 at
+  MPQ's drain at x = 5.925 um comes down on Metal1 to y = 1.95 um and across to the column. A Via1 at
   (5.815, 1.35) puts the column on the Metal2 at y = 1.35 um, from x = 3.68 to 9.965 um, which reaches a poly
   contact on a stub of I3's gate at (3.825, 1.35) and one at (9.82, 1.35) on the GatPoly from M6's gate to
   I2's gate.
 - X leaves the gate of M3 and M2 upwards and runs in GatPoly at y = 1.535 to 1.665 um, under NQ's column, to a
   poly contact at (6.325, 1.60) on MS's left drain. Metal1 at y = 1.60 um crosses over MS's VSS contact to its
   right drain at x = 7.345 um, which is also M1C's source.
-- PU runs on Metal1 straight down at x = 4.875 um from MPC's drain, which is MPA's source, to M2's drain in the
-  upper deck.
+- PU runs on Metal1 straight down at x = 4.875 um from MPC's drain to M2's drain in the upper deck.
 - Y runs on Metal2 at y = 0.65 um from the column between M4 and M5 (x = 4.335 um) to M6's source
   (x = 9.565 um).
 - EN leaves I0 by its output strip at x = 1.785 um. A poly contact at (1.925, 1.10) and GatPoly at y = 1.10 um
@@ -309,16 +312,16 @@ The nets are wired as follows.
   I0's gate at (1.445, 1.76). Metal2 at y = 1.76 um carries ENB to the transmission gates' crossing, with poly
   contacts at (2.945, 1.02) and (2.665, 1.82).
 - GATE and SLEEP_B have poly contacts on the NAND's gates at (0.595, 1.10) and (1.075, 1.10).
-- VDDC has a Via1 at y = 2.73 um on the PMOS sources at x = 0.255, 1.275, 3.825 and 4.335 um, and on the shared
+- VDDC has a Via1 at y = 2.73 um on the PMOS sources at x = 0.255, 1.275, 3.825 and 5.385 um, and on the shared
   drain of M1A and M6 at x = 9.055 um. That drain's Metal1 rises from y = 0.52 um through the empty PMOS row, and
   M1A's gate is tied to it by its poly contact at (8.915, 1.02).
 
 The wiring capacitance of X extracted by `signoff extract signoff/mosretainlatch.toml mrl_rlatvbst_1` is split
-as in the following table. N1's wiring in the same run is 1.98 fF.
+as in the following table. N1's wiring in the same run is 2.04 fF.
 
 | net | total (fF) | VSS | NQ | VDDC | XC2 | the rest |
 |---|---|---|---|---|---|---|
-| X | 1.12 | 0.59 | 0.25 | 0.10 | 0.07 | 0.11 |
+| X | 1.11 | 0.58 | 0.25 | 0.09 | 0.07 | 0.12 |
 
 ### 6.2 Labels
 
