@@ -15,7 +15,7 @@ The benches and the rows of signoff/mosretainlatch.limits.toml that they serve a
 | bench | deck | cells | rows | state |
 |---|---|---|---|---|
 | hold | hold.sp | mrl_latref_1, mrl_latst_1, mrl_latvbst_1, mrl_rlatvbst_1 | hold_ref, hold_st, hold_vbst, hold_ret, static_vbst | built |
-| bootstrap | bootstrap.sp | mrl_latvbst_1 | bootstrap_vbst, swing_vbst | built |
+| bootstrap | bootstrap.sp | mrl_latvbst_1 | bootstrap_vbst, swing_vbst, bootstrap_floor | built |
 | retention | retention.sp | mrl_rlatvbst_1, mrl_hdrsw_1 | retention_kept, retention_current | built |
 | header | header.sp | mrl_hdrsw_1 | header_rated, header_drop, header_off_leak, header_wake | built |
 | stress | stress.sp, stress.py | mrl_latvbst_1, mrl_rlatvbst_1 | stress_vbst, stress_ret | built |
@@ -36,7 +36,7 @@ each row is in the locked signoff/mosretainlatch.limits.toml. A figure with no r
 | hold | vbst_ok, vbst_static_na_1, vbst_static_na_0 | the same three figures for mrl_latvbst_1 | | hold_vbst (vbst_ok) |
 | hold | vbst_static_na | the greater of vbst_static_na_1 and vbst_static_na_0 | nA | static_vbst |
 | hold | ret_ok, ret_static_na_1, ret_static_na_0 | the same three figures for mrl_rlatvbst_1, with SLEEP_B = 1 | | hold_ret (ret_ok) |
-| bootstrap | vbst_x_boost_mv | X at its peak after NQ passes 10% of VDD, less X at that moment | mV | bootstrap_vbst |
+| bootstrap | vbst_x_boost_mv | X at its peak after NQ passes 10% of VDD, less X at that moment | mV | bootstrap_vbst, bootstrap_floor |
 | bootstrap | vbst_x_peak_mv | X at that peak | mV | |
 | bootstrap | vbst_x_start_mv | X just before D falls | mV | |
 | bootstrap | vbst_nq_end_mv | NQ at the end of the window | mV | |
@@ -79,17 +79,19 @@ The worse stored state of mrl_latvbst_1 is the one with NQ low (stored 1), where
 ### 3.2 Bootstrap
 
 mrl_latvbst_1 is transparent (GATE = 1) and starts from the DC operating point with D = 1, in which N1 is high,
-NQ is low and X is charged through M1. D falls at 1 ns in 50 ps, N1 falls and M2 pulls NQ up. M3, with its
-gate on X and its source and drain on NQ, lifts X above the level that M1 left. Q carries 5 fF.
+NQ is low and X sits where the diodes M1A to M1C and the bleeder MS leave it. D falls at 1 ns in 50 ps, N1 falls
+and MPQ pulls NQ up. M3, with its gate on X and its source and drain on NQ, lifts X as NQ rises. Q carries 5 fF.
 
 The rise of X is read from the moment NQ passes 10% of VDD rising, after 1 ns. vbst_x_boost_mv is the greatest
 X from that moment to the end of the window, less X at that moment, and vbst_x_peak_mv is that greatest X. The
 rise is not read from D's edge because a pull-up that steps up before NQ moves (PU, through MPC) couples into X
-through the gate of M2, and that step is no bootstrap. With M3 cut from X (the fault m3_cut_from_x), the gate
-coupling of M2 alone gives 530 mV at tt and 450 mV at ss (signoff sim, schematic, corner supplies), so the row
-fails at ss.
+through the gate of M2, and that step is no bootstrap. On the cell within the device rating X rises 497.5 mV at
+tt and 357.7 mV at ss, so bootstrap_vbst stays open. The project's row bootstrap_floor (at least 300 mV, in
+signoff/mosretainlatch.toml) holds the rise instead. With M3 cut from X (the fault m3_cut_from_x), the gate
+coupling of M2 alone gives 323.9 mV at tt and 248.1 mV at ss, so bootstrap_floor fails at ss (signoff run, faults
+check, extracted netlist, commit of the rated VB-ST cells).
 
-The window ends at 11 ns, which holds the rise of NQ at ss, about 2 ns on the schematic. The boost and the peak
+The window ends at 11 ns, which holds the rise of NQ at ss with room to spare. The boost and the peak
 are printed only when NQ passes VDD/2 rising within the window. Otherwise the run has no figure and signoff
 counts the row as failed. vbst_nq_end_pct is NQ at 11 ns as a share of the supply, for the row swing_vbst. X
 just before D falls is printed as vbst_x_start_mv for the log.
@@ -170,12 +172,11 @@ alone, op fell back to gmin stepping, which drops the guesses, and a held 0 came
 tt, 1.32 V, 25 C). seq_ok checks Q at 0 s and at the end of every sequence. The deck writes all node voltages to
 stress.raw (ASCII) in the run folder only when seq_ok is 1, so that a wrong start fails the run.
 
-In d_fall and gate_rise_1, X comes within 1 mV of its peak by 5 ns after the edge at both corners and both
-temperatures. In d_pulse, X is pulled down when NQ falls and M1 recharges it slowly, so after the second edge NQ
-and X creep up for tens of ns. On the extracted mrl_latvbst_1 at ss and 25 C, X of d_pulse is 1.62 V at 16 ns
-and 1.70 V at 60 ns, below the 1.97 V of d_fall (`signoff run --only spec` on the extracted cells, and the same
-deck run alone to 60 ns). The window leaves that creep out. X starts it lower than in d_fall, and at 60 ns it
-is still 0.27 V below the peak of d_fall.
+On the VB-ST cells within the device rating, every worst pair falls within 0.2 ns of an edge. As N1 falls, the
+channels of M4 and M5 leave their charge on Y, which dips about 0.2 V below VSS, so M6 sees VDD plus that dip.
+As N1 rises, MPC turns off and its gate lifts PU above the supply by about 0.2 V. X peaks below both. The same
+deck run to 60 ns gives the same figures (ss, 1.32 V, 25 C, extracted cells, the deck run alone), so the window
+of 16 ns leaves nothing out.
 
 stress.py reads the subckt of each cell from cells.spice in the run folder, and takes as devices the lines whose
 model is sg13_lv_nmos, sg13_lv_pmos, sg13_hv_nmos or sg13_hv_pmos, with nodes d, g, s and b. It maps the ports to
