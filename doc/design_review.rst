@@ -37,10 +37,11 @@ for none, and the test or run that covers it with its state. Figures are those o
        so hold and logic are the same with and without it.
      - High, because the paper's central device could be lost unnoticed.
      - The row bootstrap_vbst (X's rise, at least 500 mV at tt and ss, from benches/bootstrap.sp), and the
-       fault entries m3_cut_from_x and m3_cut_from_x_layout.
-     - Shown in the CI run. bootstrap_vbst is 828.0 mV at tt and 728.6 mV at ss on the clean cell, and
-       351.8 mV at tt and 306.7 mV at ss with m3_cut_from_x, which the faults check catches by
-       spec:bootstrap_vbst. m3_cut_from_x_layout is caught by lvs.
+       fault entries m3_cut_from_x and m3_cut_from_x_layout. On the cell within the device rating the row
+       is open, and the project's row bootstrap_floor (at least 300 mV) catches the cut instead.
+     - Shown in the CI run of the rated VB-ST cells. X rises 497.5 mV at tt and 357.7 mV at ss on the
+       clean cell, and 323.9 mV at tt and 248.1 mV at ss with m3_cut_from_x, which the faults check
+       catches by spec:bootstrap_floor. m3_cut_from_x_layout is caught by lvs.
    * - R-3
      - The block buffered SLEEP and SLEEP_B with cells on the switched VDD. With SLEEP = 1 such a buffer
        loses its supply and the header gates turn back on.
@@ -144,8 +145,8 @@ for none, and the test or run that covers it with its state. Figures are those o
        fault's build key names.
      - High, because the layout faults would never be planted.
      - Every [[fault]] whose patch touches a layout script has `build = "make build/gds/mrl_latvbst_1.gds"`.
-     - Shown in the CI run: m3_cut_from_x is caught by spec:bootstrap_vbst, m3_cut_from_x_layout and
-       d_gate_swapped_labels by lvs, and d_gate_swapped by logic.
+     - Shown in the CI run of the rated VB-ST cells: m3_cut_from_x is caught by spec:bootstrap_floor,
+       m3_cut_from_x_layout and d_gate_swapped_labels by lvs, and d_gate_swapped by logic.
    * - R-17
      - The block flow could remove buffers or resize inverters, so the routed check would miss a row cell.
      - Medium, because the routed check fails without a design fault.
@@ -157,8 +158,8 @@ for none, and the test or run that covers it with its state. Figures are those o
        passes 500 mV when X's rise is read from D's edge.
      - High, because the central fault would go uncaught after the redesign.
      - The bootstrap bench reads X's rise from the moment NQ crosses 10% of VDD rising.
-     - Open. It comes with the issue of the VB-ST cells' ratings. The bench still reads from D's edge,
-       which is sound for the cells as drawn (no MPC in mrl_latvbst_1).
+     - Shown in the CI run of the rated VB-ST cells: the bench reads from NQ's 10% crossing
+       (benches/bootstrap.sp), and the cut cell falls to 248.1 mV at ss against 357.7 mV clean.
    * - R-19
      - A VB-ST delay table made at one history misses the arcs check at another, by 10% at 5 fF and 29% at
        300 fF at ss.
@@ -171,14 +172,16 @@ for none, and the test or run that covers it with its state. Figures are those o
        2.121 V at 25 C on the retention latch as drawn).
      - High, because a cell that passes at 25 C can exceed the kit's rating when hot.
      - The rows stress_vbst and stress_ret bind at 1.32 V, at 25 C and 125 C, at each corner.
-     - Open. The stress bench is not built (signoff/pending, spec:stress_vbst and spec:stress_ret).
+     - Shown in the CI run of the rated VB-ST cells: stress_vbst 1.528 V and stress_ret 1.509 V at worst
+       (ss, 1.32 V, 25 C) over tt and ss at 25 C and 125 C, against 2.073 V and 2.204 V as first drawn.
    * - R-21
      - A stress sequence built inside one transient reads X's peak low, up to 0.21 V under the DC
        operating point's start.
      - Medium, because a cell over the rating can print a passing figure.
      - Every stress sequence starts from the DC operating point of its state.
-     - Open. The stress bench is not built. A test will hold the stress figure to at least the bootstrap
-       bench's X peak at the same corner and supply.
+     - Shown: benches/stress.sp starts every sequence from the DC operating point of its state, and
+       tests/stress.test (stress-18) holds vbst_max_v to at least 99% of the bootstrap bench's X peak at tt,
+       1.32 V and 25 C.
    * - R-22
      - A banner on the locked limits file fails the lock check, and the new lock's rows static_vbst,
        stress_vbst and stress_ret fail with no pending row.
@@ -191,9 +194,13 @@ for none, and the test or run that covers it with its state. Figures are those o
      - No sizing probed at review meets the stress rows and bootstrap_vbst together, and m3_cut_from_x,
        which fails only bootstrap_vbst, would then fail a row that the clean cell fails too.
      - High, because the faults check would lose its catch of M3 cut from X.
-     - The kit's rating comes first. The row swing_vbst (NQ at the end of the bootstrap bench, at least 95%
-       of VDD) catches M3 cut whatever the boost.
-     - Open. The bootstrap bench does not print vbst_nq_end_pct yet (signoff/pending, spec:swing_vbst).
+     - The kit's rating comes first. A study of 750 stage designs found none that meets both rows with
+       under 1 uA of static current, and a stage whose swing depends on the bootstrap fails to write at ss,
+       1.08 V, at 25 C and -40 C. The library's stage carries NQ's rise on MPQ, so swing_vbst cannot tell a
+       cut M3 either. The project's row bootstrap_floor (X's rise at least 300 mV) catches it.
+     - Shown in the CI run of the rated VB-ST cells: bootstrap_vbst open at 357.7 mV (signoff/pending),
+       swing_vbst 100% at tt and ss, m3_cut_from_x caught by spec:bootstrap_floor
+       (cells/mrl_latvbst_1/README.md, study).
    * - Case 1
      - The retention bench could pass with VDD never collapsing, so a keeper wired to VDD would keep both
        values.
@@ -217,9 +224,10 @@ for none, and the test or run that covers it with its state. Figures are those o
      - High, because retention_current could not be met.
      - mrl_rlatvbst_1 puts MPC, a PMOS gated by N1, between VDDC and M2's drain
        (cells/mrl_rlatvbst_1/README.md).
-     - Shown. The retained VDDC current is 0.256 nA (kept 1) and 0.730 nA (kept 0) at tt as DC states,
-       against 19,770 nA without MPC (study/ret). The retention bench reads 2.421 nA at tt in the CI run
-       (retention_current, at most 1,000 nA).
+     - Shown. The retention bench reads 0.267 nA at tt and 1.506 nA at ss on the rated cell
+       (retention_current, at most 1,000 nA), and mrl_latvbst_1, which now has MPC too, draws 1.20 nA at
+       worst (static_vbst, at most 1,000 nA, against 19,770 nA as first drawn), both in the CI run of the
+       rated VB-ST cells.
 
 2. Runs
 =======
@@ -237,5 +245,8 @@ The runs that the table names are the following.
    * - CI run of the style repair's landing
      - `bash .ci/run` on a clean clone of commit 9ebd9be with an empty HOME and the shared folder beside
        it, 103 s on 8 cores (doc/budget.md, section 2.7)
+   * - CI run of the rated VB-ST cells
+     - `bash .ci/run` on a clean clone of main after the VB-ST cells were redrawn within the device rating
+       (doc/budget.md names the commit)
    * - study/ret
      - `tclsh study/run.tcl ret mrl_rlatvbst_1` at tt, on the extracted netlist
