@@ -121,6 +121,5 @@ Each VDDC band is rated for 0.6 mA (IMAXM2). 0.35 mA fits a header that feeds it
 
 The row segment that a header can feed is the set of cells between two headers of a row pair whose summed
 peak current stays within 0.35 mA ("mosretainlatch: design review of the plan", finding R-9). For static
-current alone at tt (hold bench), 17 `mrl_latvbst_1` storing 1 (19,770 nA each) use it up, and the other
-latches draw under 2 nA each. The strap pitch of a block follows from a bench of its segment's peak current,
+current alone at tt (hold bench), every latch draws under 2 nA, so static current never uses it up. The strap pitch of a block follows from a bench of its segment's peak current,
 which comes with the block ("mosretainlatch: architecture", section 9).

@@ -150,32 +150,28 @@ way (JMAXM1). Each header feeds its row pair from its strap to half way to the n
 strap pitch P gives each header 2 rows x P um of cells.
 
 The static current of each latch, VDD and VDDC together at the state that draws more, is given below (hold
-bench on the extracted netlist, from the cells' READMEs).
+bench on the extracted netlist). The VB-ST cells are those redrawn within the device rating, whose MPC cuts
+the path that drew 19,770 nA at tt in the paper's stage.
 
 | cell | width (um) | tt (nA) | ss (nA) | tt per um of row (nA/um) |
 |---|---|---|---|---|
 | mrl_latref_1 | 4.80 | 0.151 | 0.923 | 0.03 |
 | mrl_latst_1 | 6.24 | 0.163 | 1.018 | 0.03 |
-| mrl_latvbst_1 | 7.68 | 19,770 (storing 1) | 11,357 | 2,574 |
-| mrl_rlatvbst_1 | 9.60 | 1.331 | 1.702 | 0.14 |
+| mrl_latvbst_1 | 9.12 | 0.212 | 1.202 | 0.02 |
+| mrl_rlatvbst_1 | 11.04 | 0.254 | 1.461 | 0.02 |
 
 The VDDC part of a cell's current does not pass the header, so counting it with the VDD part overstates the
 header's load. The figures below are computed from the table and are not simulated.
 
 | quantity | tt | ss |
 |---|---|---|
-| densest load, a row pair of `mrl_latvbst_1` storing 1 (uA per um of row) | 2.574 | 1.479 |
-| largest pitch with one header per strap in each row pair, 2 x P x load <= 0.35 mA (um) | 68.0 | 118 |
-| header current at P = 57.6 um (uA) | 296.5 (85% of the rating) | 170.4 |
-| drop across the header at that current (mV) | 27.9 (2.32% of 1.2 V) | 23.5 (2.18% of 1.08 V) |
-| drop along the rail over half a segment (mV) | 0.66 (0.05% of 1.2 V) | |
+| densest load, a row pair of `mrl_latref_1` (nA per um of row) | 0.063 | 0.385 |
+| header current at P = 57.6 um (nA) | 3.6 | 22.2 |
+| drop across the header at that current (uV) | 0.34 | 3.1 |
 
-tt sets the pitch, and P = 57.6 um (120 sites) is used. The middle VDD rail then carries at most 296.5 uA one
-way, under its 440 uA. The drop across the header is the switch's resistance (94 ohm at tt and 138 ohm at
-ss, cells/mrl_hdrsw_1/README.md) times the current, scaled from the bench's figure at 0.35 mA. The drop along
-the rail takes Metal1 at 0.135 ohm/sq (the kit's technology LEF), which is 0.307 ohm/um for the 0.44 um rail.
-Half a segment (28.8 um, 8.84 ohm) carries the 148.3 uA of both rows of that half spread evenly, so the drop
-is 148.3 uA x 8.84 ohm / 2.
+Static current no longer bounds the pitch: a header rated 0.35 mA would feed several metres of such rows. P = 57.6 um
+(120 sites), the width of the block's core, is used. The drop across the header is the switch's resistance
+(94 ohm at tt and 138 ohm at ss, cells/mrl_hdrsw_1/README.md) times the current.
 
 The peak current of a segment while cells switch is not known, because the Liberty has no power tables and
 no bench of it is built ("mosretainlatch: architecture", section 9). The pitch above holds for static current
