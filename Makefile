@@ -63,7 +63,8 @@ test: unit cells extract lib block
 study: extract
 	@$(TIMED) for cell in mrl_latref_1 mrl_latst_1 mrl_latvbst_1 mrl_rlatvbst_1; do \
 	  echo "study latch $$cell"; tclsh study/run.tcl latch $$cell || exit 1; done; \
-	  tclsh study/run.tcl vbst mrl_latvbst_1 && tclsh study/run.tcl ret mrl_rlatvbst_1
+	  tclsh study/run.tcl vbst mrl_latvbst_1 && tclsh study/run.tcl ret mrl_rlatvbst_1 && \
+	  tclsh study/run.tcl stage mrl_latvbst_1 mrl_rlatvbst_1
 
 picture:
 	@$(TIMED) test -f build/block/6_final.gds || { echo "no build/block/6_final.gds: run make block"; exit 1; }; \
