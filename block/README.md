@@ -119,8 +119,9 @@ without text and 900 pixels wide. It is run as
 
 ## 6. Figures
 
-The figures below come from `make block` and `signoff run signoff/mosretainlatch.toml --only routed -v` on
-the commit that mended the pins of `mrl_latref_1` and `mrl_latvbst_1` (8 cores). The numbers of the final
+The figures below come from `make block` and `signoff run signoff/mosretainlatch.toml` on the commit that
+redrew the VB-ST cells within the device rating (8 cores), but for the time, which is that of the commit that
+mended the pins of `mrl_latref_1` and `mrl_latvbst_1`. The numbers of the final
 database were read from `build/block/6_final.odb` with OpenROAD.
 
 | figure | value |
@@ -129,15 +130,15 @@ database were read from `build/block/6_final.odb` with OpenROAD.
 | headers | 2 (pdngen), one under the VDDC strap in each row pair, `PSW_ROW_4_0` at x = 29.28 um over rows 0 and 1 in N and `PSW_ROW_5_0` at the same x over rows 2 and 3 in FS |
 | end caps | 8 `mrl_fill_1`, on the first and the last site of each row (platform/mrl/README.md, section 6) |
 | taps | 8, 2 a row at x = 18.72 and 47.52 um, with tie centres 28.80 um apart and 14.64 and 14.16 um from the row's ends |
-| instances | 16 of the netlist (4 of each latch), 2 headers, 8 taps and 180 `mrl_fill_1` (the 8 end caps among them) |
+| instances | 16 of the netlist (4 of each latch), 2 headers, 8 taps and 156 `mrl_fill_1` (the 8 end caps among them) |
 | core | 57.60 x 13.44 um = 774.144 um2, in a die of 67.20 x 26.88 um |
-| utilisation | 380.621 um2 of the netlist (49.2% of the core), and 483.840 um2 (62.5%) with headers (64.512 um2) and taps (38.707 um2), with fill in the rest |
+| utilisation | 419.324 um2 of the netlist (54.2% of the core), and 522.543 um2 (67.5%) with headers (64.512 um2) and taps (38.707 um2), with fill in the rest |
 | pin access | `#stdCellPinNoAp = 0`, so every pin of the 70 has an access point |
-| detail routing | 7, 1, 1 and 0 violations after its iterations |
+| detail routing | 22, 4, 5 and 0 violations after its iterations |
 | supplies | all shapes of VDDC, VSS and VDD connected (`check_power_grid`, PSM-0040), so VDD is one net |
 | VDDC blockage | 4 Metal2 blockages, with the 36 VDDC bands of placed cells within them |
 | sleep nets | SLEEP (the headers' gates) and SLEEP_B (the retention latches) driven from their pins alone (`sleep_drivers.tcl`) |
-| routed check | every built row cell as now drawn, LVS with 262 devices matched, and no violation in DRC (the kit's KLayout deck) |
+| routed check | every built row cell as now drawn, LVS with 298 devices matched, and no violation in DRC (the kit's KLayout deck) |
 | time | `make block` in 47 s wall and 69.6 s CPU (61.0 s user, 8.5 s system) |
 
 ## 7. Pin access
