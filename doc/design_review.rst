@@ -59,7 +59,7 @@ for none, and the test or run that covers it with its state. Figures are those o
      - A Metal4 VDD strap joins the VDD rail of every row pair (platform/mrl/pdn.tcl), and
        platform/mrl/check_supplies.tcl runs check_power_grid on VDDC, VSS and VDD.
      - Shown in the CI run: `make block` (PSM-0040 for VDD) and the routed check's lvs on the block of 4
-       rows (262 devices match).
+       rows (262 devices match, and 298 in the CI run of the rated VB-ST cells).
    * - R-5
      - Fill placed after routing would short the VDDC band to signal wires on Metal2.
      - High, because the short would reach silicon through a filled block.
