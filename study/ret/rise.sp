@@ -20,16 +20,25 @@ Ctn    tn_q  0  5f
 .control
 op
 let half = v(hi) / 2
+let tenth = v(hi) / 10
 set half = "$&half"
+set tenth = "$&tenth"
 tran 1p 11n 0 2p
-meas tran cut_tnq trig v(d) val=$half fall=1 targ v(xtc.nq) val=$half rise=1
-meas tran cut_tq trig v(d) val=$half fall=1 targ v(tc_q) val=$half fall=1
-meas tran cut_x0 find v(xtc.x) at=1n
-meas tran cut_xpk max v(xtc.x) from=1n to=11n
-meas tran nocut_tnq trig v(d) val=$half fall=1 targ v(xtn.nq) val=$half rise=1
-meas tran nocut_tq trig v(d) val=$half fall=1 targ v(tn_q) val=$half fall=1
-meas tran nocut_x0 find v(xtn.x) at=1n
-meas tran nocut_xpk max v(xtn.x) from=1n to=11n
+
+* The measures write to /dev/null, so that the log holds the figures alone.
+meas tran cut_tnq trig v(d) val=$half fall=1 targ v(xtc.nq) val=$half rise=1 > /dev/null
+meas tran cut_tq trig v(d) val=$half fall=1 targ v(tc_q) val=$half fall=1 > /dev/null
+meas tran nocut_tnq trig v(d) val=$half fall=1 targ v(xtn.nq) val=$half rise=1 > /dev/null
+meas tran nocut_tq trig v(d) val=$half fall=1 targ v(tn_q) val=$half fall=1 > /dev/null
+
+* X's rise from NQ at 10% of VDD, as in the bootstrap bench
+meas tran cut_lift when v(xtc.nq)=$tenth rise=1 td=1n > /dev/null
+meas tran cut_x0 find v(xtc.x) at=$&cut_lift > /dev/null
+meas tran cut_xpk max v(xtc.x) from=$&cut_lift to=11n > /dev/null
+meas tran nocut_lift when v(xtn.nq)=$tenth rise=1 td=1n > /dev/null
+meas tran nocut_x0 find v(xtn.x) at=$&nocut_lift > /dev/null
+meas tran nocut_xpk max v(xtn.x) from=$&nocut_lift to=11n > /dev/null
+
 let cut_tnq_ps     = 1e12 * cut_tnq
 let cut_tq_ps      = 1e12 * cut_tq
 let cut_boost_mv   = 1000 * (cut_xpk - cut_x0)

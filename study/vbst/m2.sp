@@ -47,19 +47,22 @@ while i le 6
   tran 1p 11n 0 2p
   * Half the supply is taken from the supply itself, because .param values are not vectors here.
   let half = v(vdd_nq)[0] / 2
+  let tenth = v(vdd_nq)[0] / 10
   let j = 1
   while j le 3
     set m = "$&j"
-    meas tran istat find i($supplies[$m]) at=0.9n
-    meas tran xstart find v($xs[$m]) at=1n
-    meas tran xpeak max v($xs[$m]) from=1n to=11n
-    meas tran tnq trig v(d) val=$&half fall=1 targ v($nqs[$m]) val=$&half rise=1
-    meas tran tq trig v(d) val=$&half fall=1 targ v($qs[$m]) val=$&half fall=1
-    let istat_ua = -1e6 * istat
-    let boost_mv = 1000 * (xpeak - xstart)
+    meas tran istat find i($supplies[$m]) at=0.9n > /dev/null
+    meas tran tnq trig v(d) val=$&half fall=1 targ v($nqs[$m]) val=$&half rise=1 > /dev/null
+    meas tran tq trig v(d) val=$&half fall=1 targ v($qs[$m]) val=$&half fall=1 > /dev/null
+    * X's rise from NQ at 10% of VDD, as in the bootstrap bench
+    meas tran lift when v($nqs[$m])=$&tenth rise=1 td=1n > /dev/null
+    meas tran xbase find v($xs[$m]) at=$&lift > /dev/null
+    meas tran xpeak max v($xs[$m]) from=$&lift to=11n > /dev/null
+    let istat_na = -1e9 * istat
+    let boost_mv = 1000 * (xpeak - xbase)
     let tnq_ps   = 1e12 * tnq
     let tq_ps    = 1e12 * tq
-    echo "$vs[$m]_$names[$k]_istat_ua = $&istat_ua"
+    echo "$vs[$m]_$names[$k]_istat_na = $&istat_na"
     echo "$vs[$m]_$names[$k]_boost_mv = $&boost_mv"
     echo "$vs[$m]_$names[$k]_tnq_ps = $&tnq_ps"
     echo "$vs[$m]_$names[$k]_tq_ps = $&tq_ps"

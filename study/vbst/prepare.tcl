@@ -5,14 +5,14 @@
 source [file join [file dirname [file normalize [info script]]] .. variants.tcl]
 
 proc main {} {
-    set lines [variants::lines [variants::read_text mrl_latvbst_1.spice] mrl_latvbst_1]
+    set lines [variants::read_netlist mrl_latvbst_1.spice mrl_latvbst_1]
 
     # Devices and nets
-    set m2 [variants::find_device $lines sg13_lv_nmos 0.15 0.50 M2]
-    set m3 [variants::find_device $lines sg13_lv_nmos 0.50 0.50 M3]
     set x [variants::net $lines X]
     set y [variants::net $lines Y]
     set nq [variants::net $lines NQ]
+    set m2 [variants::find $lines M2 sg13_lv_nmos -size {0.15 0.50}]
+    set m3 [variants::find $lines M3 sg13_lv_nmos -size {0.30 0.50}]
 
     # M2 takes the parameters w2 and l2. Only device lines change, so the wiring capacitance and
     # M2's diffusion areas stay as drawn.
