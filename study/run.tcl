@@ -1,14 +1,46 @@
 # ------------------------------------------------------------------------
-# run.tcl    study decks at tt and ss
+# run.tcl    study decks at tt and ss, or a study's own corners
 # ------------------------------------------------------------------------
 
 namespace eval study {
     variable root [file dirname [file dirname [file normalize [info script]]]]
-    # Locked corners, as model section, temperature and supply
+    # Locked corners, as model section, temperature, supply and decks
     variable corners {
-        tt {mos_tt 25 1.2}
-        ss {mos_ss 125 1.08}
+        tt {mos_tt 25 1.2 *}
+        ss {mos_ss 125 1.08 *}
     }
+}
+
+# -- Corners ---------------------------------------------------------------
+
+# A study's corners file, one corner a line: name, model section, temperature, supply and the decks
+# that run there, as globs joined by commas.
+proc study::read_corners {path} {
+    set in [open $path r]
+    set text [read $in]
+    close $in
+    set corners {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        if {[regexp {^\s*(#|$)} $line]} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        lassign $words name section temp vdd decks
+        if {[llength $words] != 5 || ![regexp {^[a-z]\w*$} $name] || ![regexp {^mos_} $section]
+                || ![string is double -strict $temp] || ![string is double -strict $vdd]} {
+            error "$path:$number: not NAME SECTION TEMP VDD DECKS: $line"
+        }
+        if {[dict exists $corners $name]} {
+            error "$path:$number: corner $name given twice"
+        }
+        dict set corners $name [list $section $temp $vdd $decks]
+    }
+    if {$corners eq ""} {
+        error "$path lists no corner"
+    }
+    return $corners
 }
 
 # -- Run folder ------------------------------------------------------------
@@ -27,7 +59,7 @@ proc study::spiceinit {folder} {
 
 proc study::corner_inc {folder section temp vdd} {
     set out [open [file join $folder corner.inc] w]
-    puts $out ".lib cornerMOSlv.lib $section\n.temp $temp\n.param vdd=$vdd"
+    puts $out ".lib cornerMOSlv.lib $section\n.lib cornerMOShv.lib $section\n.temp $temp\n.param vdd=$vdd"
     close $out
 }
 
@@ -60,19 +92,32 @@ proc study::run_deck {folder deck} {
     return $figures
 }
 
-# Optional prepare.tcl of the study
-proc study::prepare {source folder corner} {
-    set script [file join $source prepare.tcl]
+# Optional script of the study, prepare.tcl or report.tcl, run in a folder
+proc study::script {source name folder args} {
+    set script [file join $source $name]
     if {![file exists $script]} {
         return
     }
     set here [pwd]
     cd $folder
-    set status [catch {exec tclsh $script $corner 2>@1} message]
+    set status [catch {exec tclsh $script {*}$args 2>@1} message]
     cd $here
     if {$status} {
-        error "prepare.tcl: $message"
+        error "$name: $message"
     }
+}
+
+# Command and commit of the run, for the figures file
+proc study::provenance {argv} {
+    variable root
+    set lines [list "# tclsh study/run.tcl [join $argv]"]
+    if {[catch {exec git -C $root rev-parse --short=12 HEAD} commit]} {
+        lappend lines "# commit unknown"
+    } else {
+        set status [exec git -C $root status --porcelain --untracked-files=no]
+        lappend lines "# commit $commit[expr {$status eq "" ? "" : " with local changes"}]"
+    }
+    return $lines
 }
 
 # -- Main ------------------------------------------------------------------
@@ -90,10 +135,19 @@ proc study::main {argv} {
     if {$study eq "" || $decks eq ""} {
         error "usage: tclsh study/run.tcl STUDY \[CELL...\] (the study's folder must hold *.sp decks)"
     }
+    if {[file exists [file join $source corners]]} {
+        set corners [read_corners [file join $source corners]]
+    }
+    set top [file join $root build study [file tail $source]]
+    file delete -force $top
+    file mkdir $top
+    set figures [open [file join $top figures.txt] w]
+    puts $figures [join [provenance $argv] \n]
+
     foreach {corner entry} $corners {
-        lassign $entry section temp vdd
-        set folder [file join $root build study [file tail $source] $corner]
-        file delete -force $folder
+        lassign $entry section temp vdd pattern
+        puts $figures "# corner $corner $section $temp $vdd"
+        set folder [file join $top $corner]
         file mkdir $folder
         spiceinit $folder
         corner_inc $folder $section $temp $vdd
@@ -104,14 +158,30 @@ proc study::main {argv} {
             }
             file copy $netlist $folder
         }
-        prepare $source $folder $corner
+        script $source prepare.tcl $folder $corner
+        set chosen {}
         foreach deck $decks {
+            foreach glob [split $pattern ,] {
+                if {[string match $glob [file tail $deck]]} {
+                    lappend chosen $deck
+                    break
+                }
+            }
+        }
+        if {$chosen eq ""} {
+            error "corner $corner: no deck matches $pattern"
+        }
+        foreach deck $chosen {
             file copy $deck $folder
             foreach figure [run_deck $folder $deck] {
-                puts "$corner [file rootname [file tail $deck]] [lindex $figure 0] = [lindex $figure 1]"
+                set line "$corner [file rootname [file tail $deck]] [lindex $figure 0] = [lindex $figure 1]"
+                puts $line
+                puts $figures $line
             }
         }
     }
+    close $figures
+    script $source report.tcl $top
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
