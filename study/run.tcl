@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------
-# run.tcl    study decks at tt and ss, or a study's own corners
+# run.tcl    study decks at tt and ss, or the study's corners
 # ------------------------------------------------------------------------
 
 namespace eval study {

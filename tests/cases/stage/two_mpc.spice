@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------
-* two_mpc.spice    two PMOS of MPC size from VDD to PU, gate N1
+* two_mpc.spice    two PMOS that could each be MPC
 * ------------------------------------------------------------------------
 .subckt mrl_latvbst_1 D GATE Q VDD VSS VDDC
 X0 VDD VDD a_1_2# VSS sg13_lv_nmos ad=50f pd=0.8u as=50f ps=0.8u w=0.15u l=0.13u pre_layout=0
