@@ -297,13 +297,14 @@ tcltest::test study-21 {the window table judges the rating at 1.32 V at tt and s
     list $status [study_test::verdicts $text alpha] [study_test::verdicts $text beta] [study_test::verdicts $text gamma]
 } -result {0 {yes no yes} {no yes no} {yes no yes}}
 
-tcltest::test study-22 {the window table names the run and its generator, and gives none where a crossing never came} -body {
-    lassign [study_test::stage_report {gamma ss_1v08_125 tnq_ps none}] status output text
+tcltest::test study-22 {the window table names the run and its generator, gives none where a crossing never came, and currents to three digits} -body {
+    lassign [study_test::stage_report {gamma ss_1v08_125 tnq_ps none gamma tt_1v20_25 static_na_1 19767.2}] status output text
     list $status [regexp -line {^<!-- Written by study/stage/report\.tcl from figures\.txt\. -->$} $text] \
         [regexp -line {^The run was `tclsh study/run\.tcl stage mrl_latvbst_1 mrl_rlatvbst_1` at commit 0123456789ab\.$} $text] \
         [regexp -line {^\| gamma \| 200 \| none \| 200 \| 200 \|$} $text] \
-        [regexp -line {^\| alpha \| 11\.40 \|$} $text]
-} -result {0 1 1 1 1}
+        [regexp -line {^\| alpha \| 11\.40 \|$} $text] \
+        [regexp -line {^\| gamma \| 19767 \| 0\.200 \| 0\.200 \| 0\.200 \|$} $text]
+} -result {0 1 1 1 1 1}
 
 tcltest::test study-23 {a figure missing from the run fails the window table, naming it} -body {
     lassign [study_test::stage_report {beta tt_1v32_125 x_peak_mv gone}] status output

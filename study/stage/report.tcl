@@ -11,7 +11,7 @@ set boost_mv        500
 set static_na       1000
 set swing_pct       95
 
-# Figures, as suffix, heading and format
+# Figures, as suffix, heading and format, or a count of significant digits
 set figures {
     x_start_mv   "X at the DC start (mV)"                   %.0f
     x_peak_mv    "X's peak (mV)"                            %.0f
@@ -19,8 +19,8 @@ set figures {
     tnq_ps       "D falling to NQ rising (ps)"              %.0f
     tq_ps        "D falling to Q falling (ps)"              %.0f
     nq_end_pct   "NQ 10 ns after D's edge (% of VDD)"       %.1f
-    static_na_1  "Static current, stored 1, NQ low (nA)"    %.3g
-    static_na_0  "Static current, stored 0, NQ high (nA)"   %.3g
+    static_na_1  "Static current, stored 1, NQ low (nA)"    3
+    static_na_0  "Static current, stored 0, NQ high (nA)"   3
     qcrit_fc     "Critical charge of NQ held high (fC)"     %.2f
 }
 
@@ -74,10 +74,14 @@ proc number {value} {
 
 # A figure in its format, or as the run gave it (none)
 proc shown {value form} {
-    if {[number $value]} {
-        return [format $form $value]
+    if {![number $value]} {
+        return $value
     }
-    return $value
+    if {[string is integer -strict $form]} {
+        set places [expr {$value == 0 ? 0 : max(0, $form - 1 - int(floor(log10(abs($value)))))}]
+        return [format %.${places}f $value]
+    }
+    format $form $value
 }
 
 # -- Judging ---------------------------------------------------------------
