@@ -108,6 +108,31 @@ proc variants::find {lines what model args} {
     return [lindex $found 0]
 }
 
+# Fingers of one device, which lvs merges: every device of the model, L and nets, whose widths must
+# add up to W (within 1 nm)
+proc variants::fingers {lines what model size nets} {
+    lassign $size w l
+    set found {}
+    set total 0
+    set index 0
+    foreach line $lines {
+        if {[lindex [tokens $line] 5] eq $model && [regexp {^[XxMm]} $line] && [on_nets $line $nets]} {
+            set lw [param_um $line w]
+            set ll [param_um $line l]
+            if {$lw ne "" && $ll ne "" && abs($ll - $l) < 0.001} {
+                lappend found $index
+                set total [expr {$total + $lw}]
+            }
+        }
+        incr index
+    }
+    if {$found eq "" || abs($total - $w) >= 0.001} {
+        error "$what: [llength $found] $model of L $l um on [join $nets], [format %.2f $total] um wide in\
+            all, not $w um"
+    }
+    return $found
+}
+
 # Drain or source of a device that is not the given net
 proc variants::other_net {lines index net} {
     lassign [lrange [tokens [lindex $lines $index]] 1 3] d - s

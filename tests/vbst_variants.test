@@ -145,7 +145,7 @@ namespace eval vbst_test {
 
 tcltest::test vbst-10 {a device is found by its nets, with drain and source either way round} -body {
     set lines [vbst_test::case_lines]
-    list [lindex [lindex $lines [variants::find $lines MPA sg13_lv_pmos -nets {nq n1 pu}]] 0] \
+    list [lindex [lindex $lines [variants::find $lines MPQ sg13_lv_pmos -nets {nq n1 VDD}]] 0] \
         [lindex [lindex $lines [variants::find $lines MPC sg13_lv_pmos -size {0.72 0.13} -nets {pu N1 VDD}]] 0] \
         [lindex [lindex $lines [variants::find $lines M1C sg13_lv_nmos -nets {* a_3_2# X}]] 0]
 } -result {X10 X9 X7}
@@ -162,9 +162,9 @@ tcltest::test vbst-12 {nets that match two devices fail} -body {
 
 tcltest::test vbst-13 {a dropped device leaves its line out} -body {
     set lines [vbst_test::case_lines]
-    set mpa [variants::find $lines MPA sg13_lv_pmos -nets {nq n1 pu}]
-    set text [variants::write_variant $lines mrl_latvbst_1 no_mpa [dict create $mpa {drop {}}]]
-    list [vbst_test::shape [vbst_test::device $text no_mpa X10]] [vbst_test::shape [vbst_test::device $text no_mpa X9]]
+    set mpq [variants::find $lines MPQ sg13_lv_pmos -nets {nq n1 VDD}]
+    set text [variants::write_variant $lines mrl_latvbst_1 no_mpq [dict create $mpq {drop {}}]]
+    list [vbst_test::shape [vbst_test::device $text no_mpq X10]] [vbst_test::shape [vbst_test::device $text no_mpq X9]]
 } -result {none {pu n1 VDD sg13_lv_pmos 0.72 0.13}}
 
 tcltest::test vbst-14 {an added line goes in before .ends} -body {
@@ -183,12 +183,14 @@ tcltest::test vbst-15 {a model change keeps the nets and takes the new size} -bo
     list [vbst_test::shape $line] [lsearch -inline $line ad=*]
 } -result {{VDD VDD a_1_2# sg13_hv_nmos 0.3 1.0} ad=50f}
 
-tcltest::test vbst-16 {a net edit moves a swapped drain and leaves the gate} -body {
+tcltest::test vbst-16 {a net edit moves a swapped source, and a diode's gate stays} -body {
     set lines [vbst_test::case_lines]
-    set mpa [variants::find $lines MPA sg13_lv_pmos -nets {nq n1 pu}]
-    set text [variants::write_variant $lines mrl_latvbst_1 moved [dict create $mpa {net {PU VDD}}]]
-    vbst_test::shape [vbst_test::device $text moved X10]
-} -result {VDD n1 nq sg13_lv_pmos 0.5 0.13}
+    set mpq [variants::find $lines MPQ sg13_lv_pmos -nets {nq n1 VDD}]
+    set m1a [variants::find $lines M1A sg13_lv_nmos -nets {VDD VDD *}]
+    set text [variants::write_variant $lines mrl_latvbst_1 moved \
+                  [dict create $mpq {net {VDD PU}} $m1a {net {vdd VDDC}}]]
+    list [vbst_test::shape [vbst_test::device $text moved X10]] [vbst_test::shape [vbst_test::device $text moved X0]]
+} -result {{PU n1 nq sg13_lv_pmos 0.5 0.13} {VDDC VDD a_1_2# sg13_lv_nmos 0.15 0.13}}
 
 tcltest::test vbst-17 {a net left with capacitors alone is tied to VSS, and a used net is not} -body {
     set lines [vbst_test::case_lines]
@@ -228,9 +230,10 @@ namespace eval vbst_test {
         lmap name $names {shape [device $text $subckt $name]}
     }
 
-    # Case device names of M1A, M1B, M1C, MS, M2, M3, MPC and MPA
+    # Case device names of M1A, M1B, M1C, MS, M2, M3, MPC and MPQ. The retention case has MS in two
+    # fingers, X6 and X11.
     variable lat_names {X0 X6 X7 X8 X1 X2 X9 X10}
-    variable ret_names {X0 X4 X5 X6 X2 X3 X1 X7}
+    variable ret_names {X0 X4 X5 X6 X11 X2 X3 X1 X7}
 }
 
 tcltest::test vbst-20 {the library variant is the cell as drawn} -body {
@@ -240,13 +243,13 @@ tcltest::test vbst-20 {the library variant is the cell as drawn} -body {
     list $status [llength $body] [expr {[lmap line $drawn {join $line}] eq [lmap line $body {join $line}]}]
 } -result {0 17 1}
 
-tcltest::test vbst-21 {paper: one LV diode of 0.50/0.13 to X, M2 on the supply, M3 0.50/0.50, no chain, MS, MPC or MPA} -body {
+tcltest::test vbst-21 {paper: one LV diode of 0.50/0.13 to X, M2 on the supply, M3 0.50/0.50, no chain, MS, MPC or MPQ} -body {
     lassign [vbst_test::prepare_stage ok] status output text
     list $status [vbst_test::stage_shape $text lat_paper $vbst_test::lat_names] \
         [vbst_test::stage_shape $text ret_paper $vbst_test::ret_names]
-} -result {0 {{VDD VDD x sg13_lv_nmos 0.5 0.13} none none none {VDD x nq sg13_lv_nmos 0.15 0.5} {nq x nq sg13_lv_nmos 0.5 0.5} none none} {{VDDC VDDC x sg13_lv_nmos 0.5 0.13} none none none {nq x VDDC sg13_lv_nmos 0.15 0.5} {nq x nq sg13_lv_nmos 0.5 0.5} none none}}
+} -result {0 {{VDD VDD x sg13_lv_nmos 0.5 0.13} none none none {VDD x nq sg13_lv_nmos 0.15 0.5} {nq x nq sg13_lv_nmos 0.5 0.5} none none} {{VDDC VDDC x sg13_lv_nmos 0.5 0.13} none none none none {nq x VDDC sg13_lv_nmos 0.15 0.5} {nq x nq sg13_lv_nmos 0.5 0.5} none none}}
 
-tcltest::test vbst-22 {mpc: the paper's stage with M2 on PU and MPC, no MPA} -body {
+tcltest::test vbst-22 {mpc: the paper's stage with M2 on PU and MPC, no MPQ} -body {
     lassign [vbst_test::prepare_stage ok] status output text
     list $status [vbst_test::stage_shape $text lat_mpc $vbst_test::lat_names]
 } -result {0 {{VDD VDD x sg13_lv_nmos 0.5 0.13} none none none {pu x nq sg13_lv_nmos 0.15 0.5} {nq x nq sg13_lv_nmos 0.5 0.5} {pu n1 VDD sg13_lv_pmos 0.72 0.13} none}}
@@ -256,12 +259,12 @@ tcltest::test vbst-23 {hv_m1: mpc with M1 an HV NMOS of 0.30/1.00} -body {
     list $status [vbst_test::stage_shape $text lat_hv_m1 $vbst_test::lat_names]
 } -result {0 {{VDD VDD x sg13_hv_nmos 0.3 1.0} none none none {pu x nq sg13_lv_nmos 0.15 0.5} {nq x nq sg13_lv_nmos 0.5 0.5} {pu n1 VDD sg13_lv_pmos 0.72 0.13} none}}
 
-tcltest::test vbst-24 {restorer: HV M1 0.40/1.05, MS 0.60, M3 0.25/0.45, M2 0.35/0.13, MPC, no MPA, and the restorer on NQ} -body {
+tcltest::test vbst-24 {restorer: HV M1 0.40/1.05, MS 0.60 in all, M3 0.25/0.45, M2 0.35/0.13, MPC, no MPQ, and the restorer on NQ} -body {
     lassign [vbst_test::prepare_stage ok] status output text
     list $status [vbst_test::stage_shape $text ret_restorer $vbst_test::ret_names] \
         [vbst_test::shape [vbst_test::device $text ret_restorer XMPR]] \
         [vbst_test::shape [vbst_test::device $text lat_restorer XMPR]]
-} -result {0 {{VDDC VDDC x sg13_hv_nmos 0.4 1.05} none none {x VSS VSS sg13_lv_nmos 0.6 0.13} {nq x pu sg13_lv_nmos 0.35 0.13} {nq x nq sg13_lv_nmos 0.25 0.45} {pu n1 VDDC sg13_lv_pmos 0.72 0.13} none} {nq n2 VDDC sg13_lv_pmos 0.3 0.3} {nq n2 VDD sg13_lv_pmos 0.3 0.3}}
+} -result {0 {{VDDC VDDC x sg13_hv_nmos 0.4 1.05} none none {x VSS VSS sg13_lv_nmos 0.3 0.13} {VSS VSS x sg13_lv_nmos 0.3 0.13} {nq x pu sg13_lv_nmos 0.35 0.13} {nq x nq sg13_lv_nmos 0.25 0.45} {pu n1 VDDC sg13_lv_pmos 0.72 0.13} none} {nq n2 VDDC sg13_lv_pmos 0.3 0.3} {nq n2 VDD sg13_lv_pmos 0.3 0.3}}
 
 tcltest::test vbst-25 {the chain's inner nets are tied in each variant that drops the chain, and PU where nothing holds it} -body {
     lassign [vbst_test::prepare_stage ok] status output text
@@ -285,4 +288,16 @@ tcltest::test vbst-27 {two PMOS that could be MPC fail, naming the cell} -body {
 tcltest::test vbst-28 {a cell without MS fails, naming the cell} -body {
     lassign [vbst_test::prepare_stage no_ms] status output
     list $status [string match "*mrl_latvbst_1: MS: 0 sg13_lv_nmos*" $output]
+} -result {1 1}
+
+tcltest::test vbst-29 {MS's fingers are found by their sum, and a sum short of the width fails} -body {
+    set lines [variants::read_netlist [file join $vbst_test::root tests cases ret ok.spice] mrl_rlatvbst_1]
+    set fingers [variants::fingers $lines MS sg13_lv_nmos {1.20 0.13} {x VSS VSS}]
+    list [lmap index $fingers {lindex [lindex $lines $index] 0}] \
+        [catch {variants::fingers $lines MS sg13_lv_nmos {1.80 0.13} {x VSS VSS}} message] $message
+} -result {{X6 X11} 1 {MS: 2 sg13_lv_nmos of L 0.13 um on x VSS VSS, 1.20 um wide in all, not 1.80 um}}
+
+tcltest::test vbst-30 {a cell whose MPQ is still on PU fails, naming the cell} -body {
+    lassign [vbst_test::prepare_stage mpq_on_pu] status output
+    list $status [string match "*mrl_latvbst_1: MPQ: 0 sg13_lv_pmos of W 0.50 um and L 0.13 um on nq n1 VDD*" $output]
 } -result {1 1}

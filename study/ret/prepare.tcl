@@ -14,7 +14,7 @@ proc main {} {
     set m2 [variants::find $lines M2 sg13_lv_nmos -size {0.15 0.50} -nets [list * $x $nq]]
     set pu [variants::other_net $lines $m2 $nq]
 
-    # As drawn, and with M2's drain moved from PU to VDDC. MPC still feeds MPA through PU.
+    # As drawn, and with M2's drain moved from PU to VDDC, where MPC then drives PU alone
     set out [open ret_variants.spice w]
     puts $out "* Variants of mrl_rlatvbst_1, written by study/ret/prepare.tcl from the extracted netlist."
     puts $out [variants::write_variant $lines mrl_rlatvbst_1 ret_cut {}]

@@ -23,15 +23,17 @@ proc stage_devices {lines port} {
     set m1c [variants::find $lines M1C sg13_lv_nmos -size {0.15 0.13} -nets [list $xc2 $xc2 $x]]
 
     # Bleeder, bootstrap and pull-up
-    set ms [variants::find $lines MS sg13_lv_nmos -size {1.20 0.13} -nets [list $x $vss $vss]]
+    # MS may be drawn in fingers, as in mrl_rlatvbst_1.
+    set ms [variants::fingers $lines MS sg13_lv_nmos {1.20 0.13} [list $x $vss $vss]]
     set m2 [variants::find $lines M2 sg13_lv_nmos -size {0.15 0.50} -nets [list * $x $nq]]
     set pu [variants::other_net $lines $m2 $nq]
     set m3 [variants::find $lines M3 sg13_lv_nmos -size {0.30 0.50} -nets [list $nq $x $nq]]
     set mpc [variants::find $lines MPC sg13_lv_pmos -size {0.72 0.13} -nets [list $pu $n1 $supply]]
-    set mpa [variants::find $lines MPA sg13_lv_pmos -size {0.50 0.13} -nets [list $nq $n1 $pu]]
+    set mpq [variants::find $lines MPQ sg13_lv_pmos -size {0.50 0.13} -nets [list $nq $n1 $supply]]
 
+    set widths [lmap index $ms {variants::param_um [lindex $lines $index] w}]
     dict create supply $supply x $x nq $nq n2 $n2 pu $pu body [variants::net $lines VDDC] \
-        m1a $m1a m1b $m1b m1c $m1c ms $ms m2 $m2 m3 $m3 mpc $mpc mpa $mpa
+        m1a $m1a m1b $m1b m1c $m1c ms $ms ms_widths $widths m2 $m2 m3 $m3 mpc $mpc mpq $mpq
 }
 
 # -- Variants --------------------------------------------------------------
@@ -44,7 +46,7 @@ proc stage_variants {devices} {
     # Paper, one diode from the supply to X
     set paper [dict create $m1a [list {*}$diode size {0.50u 0.13u}] $m2 [list net [list $pu $supply]] \
                    $m3 {size {0.50u 0.50u}}]
-    foreach index [list $m1b $m1c $ms $mpc $mpa] {
+    foreach index [list $m1b $m1c {*}$ms $mpc $mpq] {
         dict set paper $index {drop {}}
     }
 
@@ -54,10 +56,13 @@ proc stage_variants {devices} {
     # HV diode for M1
     set hv_m1 [dict replace $with_mpc $m1a [list {*}$diode model sg13_hv_nmos size {0.30u 1.00u}]]
 
-    # Restorer PMOS on NQ, gated by N2
+    # Restorer PMOS on NQ, gated by N2, and MS's fingers halved to 0.60 um in all
     set restorer [dict create $m1a [list {*}$diode model sg13_hv_nmos size {0.40u 1.05u}] \
-                      $ms {size {0.60u 0.13u}} $m3 {size {0.25u 0.45u}} $m2 {size {0.35u 0.13u}}]
-    foreach index [list $m1b $m1c $mpa] {
+                      $m3 {size {0.25u 0.45u}} $m2 {size {0.35u 0.13u}}]
+    foreach index $ms width $ms_widths {
+        dict set restorer $index [list size [list [format %gu [expr {$width / 2}]] 0.13u]]
+    }
+    foreach index [list $m1b $m1c $mpq] {
         dict set restorer $index {drop {}}
     }
     set mpr "XMPR $nq $n2 $supply $body sg13_lv_pmos w=0.30u l=0.30u"

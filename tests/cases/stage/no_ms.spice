@@ -12,7 +12,7 @@ X5 VDD nq y VSS sg13_lv_nmos ad=60f pd=0.7u as=60f ps=0.7u w=0.3u l=0.13u pre_la
 X6 a_3_2# a_1_2# a_1_2# VSS sg13_lv_nmos ad=50f pd=0.8u as=50f ps=0.8u w=0.15u l=0.13u pre_layout=0
 X7 a_3_2# a_3_2# x VSS sg13_lv_nmos ad=50f pd=0.8u as=50f ps=0.8u w=0.15u l=0.13u pre_layout=0
 X9 pu n1 VDD VDDC sg13_lv_pmos ad=0.1p pd=1.1u as=0.1p ps=1.1u w=0.72u l=0.13u pre_layout=0
-X10 pu n1 nq VDDC sg13_lv_pmos ad=80f pd=1.0u as=80f ps=1.0u w=0.5u l=0.13u pre_layout=0
+X10 VDD n1 nq VDDC sg13_lv_pmos ad=80f pd=1.0u as=80f ps=1.0u w=0.5u l=0.13u pre_layout=0
 X11 n2 nq VSS VSS sg13_lv_nmos ad=95f pd=0.88u as=95f ps=0.88u w=0.5u l=0.13u pre_layout=0
 X12 n2 nq VDD VDDC sg13_lv_pmos ad=0.1p pd=1.1u as=0.1p ps=1.1u w=0.72u l=0.13u pre_layout=0
 Cw0 x VSS 1.0e-16

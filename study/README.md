@@ -47,7 +47,9 @@ to X's peak after it.
 
 The prepare steps write their variants with study/variants.tcl, which changes only device lines of the
 extracted netlist and keeps its wiring capacitance. A device is found by its model and size (within 1 nm), by
-its nets, or by both, and exactly one line must match. Nets are given as drain, gate and source, `*` matches
+its nets, or by both, and exactly one line must match. A device drawn in fingers, such as MS in
+mrl_rlatvbst_1 (two of 0.60 um), is found by its model, L and nets, and the widths of its fingers must add up
+to its W. Nets are given as drain, gate and source, `*` matches
 any net, and drain and source match either way round, because the extraction may swap them. The edits are
 listed in the following table.
 
@@ -73,13 +75,13 @@ of 0.30/0.50 um. In the vbst variants M2 takes the parameters w2 and l2.
 | vbst_y | M3's source and drain on Y |
 | vbst_cut | M3's gate on NQ |
 | ret_cut | none: M2's drain on PU, which MPC (gate N1) feeds from VDDC, as drawn |
-| ret_nocut | M2's drain on VDDC, while MPC still feeds MPA through PU |
+| ret_nocut | M2's drain on VDDC, which leaves MPC driving PU alone |
 
-Since mrl_latvbst_1 carries MPC and MPA, two parts of the vbst study no longer mean what they did. MPC cuts
+Since mrl_latvbst_1 carries MPC and MPQ, two parts of the vbst study no longer mean what they did. MPC cuts
 M2's path while NQ is low, so istat reads the leakage of the cell at every M2 point rather than the fight of
-M4 and M5 against M2. MPA carries NQ's rise, so tnq and tq change little with M3's plate or M2's size. The
-boost still tells both. In the ret study, nocut still shows the retained current that MPC removes, and
-rise.sp shows what M2's path adds to NQ's rise beside MPA.
+M4 and M5 against M2. MPQ carries NQ's rise from VDD, so tnq and tq change little with M3's plate or M2's
+size. The boost still tells both. In the ret study, nocut still shows the retained current that MPC removes,
+and rise.sp shows what M2's path adds to NQ's rise beside MPQ.
 
 ## 4. Stage study
 
@@ -90,11 +92,11 @@ variants are listed in the following table.
 
 | variant | stage |
 |---|---|
-| library | the cell as drawn: M1A to M1C (three LV diodes of 0.15/0.13), MS (1.20/0.13, off), M2 0.15/0.50 on PU, M3 0.30/0.50, MPC 0.72/0.13 and MPA 0.50/0.13 |
-| paper | the paper's stage: M1A enlarged to 0.50/0.13 with its source on X, M1B, M1C and MS dropped, M2's drain on the stage supply, MPC and MPA dropped, M3 0.50/0.50 |
+| library | the cell as drawn: M1A to M1C (three LV diodes of 0.15/0.13), MS (1.20/0.13, off), M2 0.15/0.50 on PU, M3 0.30/0.50, MPC 0.72/0.13 from the stage supply to PU and MPQ 0.50/0.13 from the stage supply to NQ, both gated by N1 |
+| paper | the paper's stage: M1A enlarged to 0.50/0.13 with its source on X, M1B, M1C and MS dropped, M2's drain on the stage supply, MPC and MPQ dropped, M3 0.50/0.50 |
 | mpc | paper with MPC kept and M2's drain on PU |
 | hv_m1 | mpc with M1 an sg13_hv_nmos of 0.30/1.00 |
-| restorer | M1 an sg13_hv_nmos of 0.40/1.05, MS 0.60/0.13, M3 0.25/0.45, M2 0.35/0.13, MPC, no MPA, and a restorer LV PMOS of 0.30/0.30 from the stage supply to NQ, gate N2 |
+| restorer | M1 an sg13_hv_nmos of 0.40/1.05, MS 0.60/0.13 (each finger halved), M3 0.25/0.45, M2 0.35/0.13, MPC, no MPQ, and a restorer LV PMOS of 0.30/0.30 from the stage supply to NQ, gate N2 |
 
 The paper variant of mrl_latvbst_1 is that cell as first drawn, and the mpc variant of mrl_rlatvbst_1 is the
 stage as first drawn there. Every variant keeps the layout's wiring capacitance, including that of nets whose
