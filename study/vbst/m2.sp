@@ -52,6 +52,7 @@ while i le 6
   while j le 3
     set m = "$&j"
     meas tran istat find i($supplies[$m]) at=0.9n > /dev/null
+    meas tran xstart find v($xs[$m]) at=1n > /dev/null
     meas tran tnq trig v(d) val=$&half fall=1 targ v($nqs[$m]) val=$&half rise=1 > /dev/null
     meas tran tq trig v(d) val=$&half fall=1 targ v($qs[$m]) val=$&half fall=1 > /dev/null
     * X's rise from NQ at 10% of VDD, as in the bootstrap bench
@@ -60,10 +61,14 @@ while i le 6
     meas tran xpeak max v($xs[$m]) from=$&lift to=11n > /dev/null
     let istat_na = -1e9 * istat
     let boost_mv = 1000 * (xpeak - xbase)
+    let start_mv = 1000 * xstart
+    let peak_mv  = 1000 * xpeak
     let tnq_ps   = 1e12 * tnq
     let tq_ps    = 1e12 * tq
     echo "$vs[$m]_$names[$k]_istat_na = $&istat_na"
     echo "$vs[$m]_$names[$k]_boost_mv = $&boost_mv"
+    echo "$vs[$m]_$names[$k]_start_mv = $&start_mv"
+    echo "$vs[$m]_$names[$k]_peak_mv = $&peak_mv"
     echo "$vs[$m]_$names[$k]_tnq_ps = $&tnq_ps"
     echo "$vs[$m]_$names[$k]_tq_ps = $&tq_ps"
     let j = j + 1

@@ -33,7 +33,7 @@ The decks of each study and the figures they print are listed below.
 |---|---|---|
 | latch | tran.sp | tdq_rise, tdq_fall, tgq_fall, tgq_rise (50% of vdd, 50 ps ramps, 5 fF on Q), q_hold1_min, q_hold0_max, and the supply currents at 23.9 and 37.9 ns |
 | latch | vm.sp | vm_i1, vm_i1_fall, d_at_q_half and d_at_q_half_fall, with D ramped from 0 to VDD in 1 us and back |
-| vbst | m2.sp | V_P_istat_na (VDD current at 0.9 ns, nA), V_P_boost_mv, V_P_tnq_ps and V_P_tq_ps for the variants nq, y and cut at six M2 points, of which w015_l050 is the cell as drawn |
+| vbst | m2.sp | V_P_istat_na (VDD current at 0.9 ns, nA), V_P_boost_mv, V_P_start_mv (X at D's edge), V_P_peak_mv (X's peak after NQ passes 10% of VDD), V_P_tnq_ps and V_P_tq_ps for the variants nq, y and cut at six M2 points, of which w015_l050 is the cell as drawn |
 | ret | cut.sp | cut_vddc_na_1, cut_vddc_na_0, nocut_vddc_na_1 and nocut_vddc_na_0, the retained VDDC current with VDD swept to 0 V (nA) |
 | ret | rise.sp | the tnq_ps, tq_ps and boost_mv of the cut_ and nocut_ variants |
 | stage | window.sp | V_x_start_mv, V_x_peak_mv, V_x_rise_mv, V_tnq_ps, V_tq_ps and V_nq_end_pct for each stage variant V (section 4) |
