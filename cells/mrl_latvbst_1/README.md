@@ -2,7 +2,8 @@
 
 The cell is the voltage-bootstrapped Schmitt-trigger (VB-ST) latch of "Voltage Bootstrapped Schmitt Trigger
 based Radiation Hardened Latch design for Reliable Circuits" (GLSVLSI 2021), sections 3.1 and 3.2, built on the
-mosretainlatch template. It is a positive-level D latch with 16 transistors in sixteen sites.
+mosretainlatch template. It is a positive-level D latch with 21 transistors in 19 sites. Its VB-ST stage is
+redrawn so that no device sees more than the kit's rating of 1.6 V at the library's highest supply, 1.32 V.
 
 ## 1. Function
 
@@ -17,17 +18,25 @@ The latch is transparent while GATE = 1 and holds while GATE = 0, as the followi
 The frame is that of `mrl_latref_1`. While GATE = 1, TG1 passes D to N1 and the latch gives Q = D. While
 GATE = 0, TG2 closes the loop N1 -> I1 -> NQ -> I3 -> N2 -> TG2 -> N1. I2 drives Q from NQ.
 
-I1 is the paper's six-NMOS VB-ST stage. Its devices work as follows.
+I1 is the VB-ST stage. Its devices work as follows.
 
-- M1 charges X from VDD. Its gate is on VDD.
-- M2 pulls NQ up from VDD, with its gate on X.
-- M3 is a MOS capacitor with its gate on X and its source and drain on NQ. As NQ rises, M3 lifts X above VDD,
-  so that M2 takes NQ all the way to VDD. This is the bootstrap.
+- M1A, M1B and M1C are diode-connected NMOS in series from VDD to X. X rests where their current meets the
+  leakage of MS, at about 0.58 V at tt and 0.44 V at ss.
+- MS, an NMOS from X to VSS with its gate on VSS, is always off and bleeds X.
+- M3 is a MOS capacitor with its gate on X and its source and drain on NQ. As NQ rises, M3 lifts X. This is
+  the bootstrap.
+- M2, gate X, pulls NQ up from PU.
+- MPC, from VDD to PU with its gate on N1, feeds M2 only while N1 is low. While NQ is held low, M2 draws no
+  current.
+- MPQ, from VDD to NQ with its gate on N1, carries NQ's rise.
 - M4 (NQ to Y) and M5 (Y to VSS) pull NQ down. Both gates are on N1.
 - M6 (VDD to Y), gate NQ, holds Y at VDD - Vth6 while NQ is high, so that M4 is cut off harder.
 
-The cell is the paper's circuit. No device is added, and every device is the paper's. The paper's text gives
-no sizes and leaves M3's other plate open. Section 7 gives both choices with the study that made them.
+The paper's stage has one NMOS that charges X to about one threshold below VDD, M2 on VDD and no PMOS. On this
+cell's wiring it takes X to 2.14 V at 1.32 V (section 7), well past the kit's rating of 1.6 V for every
+terminal pair of sg13_lv_nmos and sg13_lv_pmos. The stage therefore departs from the paper. X starts three
+diode drops below VDD, and MPQ takes over NQ's rise, which M2 cannot carry with X held that low. X still rises
+with NQ, but the bootstrap no longer sets the latch's speed.
 
 ## 2. Pins
 
@@ -48,14 +57,17 @@ y = 1.80 um, where NQ's Metal2 passes over them. On each pin's column a vertical
 up to y = 1.59 um, which Mn.b sets under NQ. GATE's Metal1 is 0.18 um wide to meet M1.d. Q's column holds the
 Metal2 track x = 0.24 um.
 
-The following table gives where a Via1 fits on each pin and where the router placed it in the demo block, in
-all four instances (the run of the pin-access mend).
+The following table gives where a Via1 fits on each pin under a vertical Metal2 strip, and where the router
+placed it in the four instances of the demo block that the signoff run at commit 9b98e43 read.
 
 | pin | Via1 cut centre fits at (um) | router's Via1 in the demo block (um) |
 |---|---|---|
-| D | y = 0.545 to 1.445 | x = 1.785 |
-| GATE | y = 1.105 to 1.36 | x = 0.905 |
-| Q | y = 0.545 to 1.445 | x = 0.24 |
+| D | y = 0.545 to 1.445 | x = 1.785, y = 0.63 or 1.05 |
+| GATE | y = 1.105 to 1.36 | x = 0.905, y = 1.235 or 1.26 |
+| Q | y = 0.545 to 1.445 | x = 0.24, y = 0.63 or 1.47 |
+
+The router's Via1 on Q at y = 1.47 um lies above the range, because its Metal2 leaves the cell to the left
+along y = 1.47 um and never runs under NQ.
 
 ## 3. Devices
 
@@ -115,92 +127,110 @@ The following table gives the source of each.
 
 ## 4. Figures
 
-Every figure below is simulated on the netlist of `signoff extract signoff/mosretainlatch.toml mrl_latvbst_1`
-(Magic, wiring capacitance, no resistance) with the kit's models, ngspice 45 and one thread.
+Every figure below is simulated on the netlist that Magic extracts from the cell's layout, with wiring
+capacitance and no resistance, the kit's models, ngspice 45 and one thread. The signoff figures come from
+`signoff run signoff/mosretainlatch.toml --only spec,faults` at commit 9b98e43 (the signoff run in what
+follows). The study figures come from the study runs named with them, on the netlist of
+`signoff extract signoff/mosretainlatch.toml mrl_latvbst_1` from the same layout.
 
 ### 4.1 Static hold
 
-The hold bench (`signoff sim signoff/mosretainlatch.toml hold --corner tt` and `--corner ss`, and the same
-bench in `signoff run`) holds the latch with GATE = 0 and D at the rail opposite the stored value. VDDC is tied
-to VDD, and each state is a DC operating point. The results are given in the following table.
+The hold bench holds the latch with GATE = 0 and D at the rail opposite the stored value. VDDC is tied to VDD,
+and each state is a DC operating point. The results of the signoff run are given in the following table.
+Stored 1 is the state with NQ low.
 
-| corner | vbst_ok | Q, stored 1 (V) | Q, stored 0 (V) | NQ low / high (V) | X, stored 1 / 0 (V) | vbst_static_na_1 (nA) | vbst_static_na_0 (nA) |
-|---|---|---|---|---|---|---|---|
-| tt, 1.2 V, 25 C | 1 | 1.2000 | 1.1e-6 | 0.061 / 1.083 | 0.987 / 1.198 | 19,770 | 1.28 |
-| ss, 1.08 V, 125 C | 1 | 1.0800 | 1.3e-6 | 0.056 / 1.041 | 0.959 / 1.062 | 11,357 | 1.43 |
+| corner | vbst_ok | Q, stored 1 (V) | Q, stored 0 (uV) | X, stored 1 / 0 (V) | vbst_static_na_1 (nA) | vbst_static_na_0 (nA) |
+|---|---|---|---|---|---|---|
+| tt, 1.2 V, 25 C | 1 | 1.2000 | 0.06 | 0.578 / 0.592 | 0.212 | 0.160 |
+| ss, 1.08 V, 125 C | 1 | 1.0800 | 0.65 | 0.442 / 0.443 | 1.202 | 1.048 |
 
-Stored 1 is the state with NQ low. Its current is the fight of M4 and M5 against M2 (section 7). The row
-static_vbst takes the worse state, which is 19,770 nA at tt and 11,357 nA at ss against its stretch limit of
-1,000 nA. The first estimate of "mosretainlatch: architecture" was 43 uA at tt, for guessed sizes
-("mosretainlatch: design review of the plan", "Also found while fixing").
-
-With NQ high, NQ holds at 1.083 V at tt. This is 0.117 V under VDD and not two threshold drops under it,
-because X sits at 1.198 V. M1 conducts below threshold and nothing else draws on X, and M2 then conducts below
-threshold too. Q is within 1.1 uV of the rail.
-
-The study's drawn point reads 19.77 uA at tt and 11.36 uA at ss in the transparent latch. That is a second
-simulation of the same DC state, with N1 driven through TG1 instead of TG2.
+The row static_vbst takes the worse state and passes with 1.202 nA at ss against 1,000 nA. With NQ low, MPC
+is off and M2 has no path from VDD, so M4 and M5 no longer fight it as they did in the cell as first drawn
+(section 7.3).
 
 ### 4.2 Bootstrap
 
-The bootstrap bench (`signoff sim signoff/mosretainlatch.toml bootstrap`, and `signoff run`) measures X's rise
-as NQ rises. The results are given in the following table.
+The bootstrap bench starts from the DC state with D = 1 and GATE = 1, lets D fall at 1 ns in 50 ps with 5 fF
+on Q, and reads X's rise from the moment NQ crosses 10% of VDD to X's peak after it. The results of the
+signoff run are given in the following table.
 
-| corner | vbst_x_boost_mv | X before (mV) | X peak (V) | NQ at the end (V) | with M3 cut from X (mV) |
+| corner | vbst_x_boost_mv | X at D's edge (mV) | X as NQ crosses 10% (mV) | X's peak (mV) | NQ at the end (% of VDD) |
 |---|---|---|---|---|---|
-| tt | 828.0 | 986.9 | 1.815 | 1.200 | 351.8 |
-| ss | 728.6 | 958.6 | 1.687 | 1.080 | 306.7 |
+| tt, 1.2 V, 25 C | 497.5 | 577.1 | 709.1 | 1206.6 | 100.0 |
+| ss, 1.08 V, 125 C | 357.7 | 442.4 | 552.9 | 910.6 | 100.0 |
 
-The row bootstrap_vbst requires at least 500 mV at tt and ss. The cut values are those of the fault
-`m3_cut_from_x` (tests/faults/m3_cut_from_x.patch, placed in a copy by `signoff run`), which fails that row at
-both corners.
+The row bootstrap_vbst asks for 500 mV and is missed at both corners, for the reason section 7.2 gives. The row
+swing_vbst (at least 95% of VDD) passes. The project's row bootstrap_floor asks for at least 300 mV and passes
+with 357.7 mV at ss. With M3 cut from X (fault `m3_cut_from_x`, section 9), X still rises 323.9 mV at tt and
+248.1 mV at ss through M2's gate, and the floor fails at ss.
 
-### 4.3 Transient check
+### 4.3 Device stress
 
-The transient check `tclsh study/run.tcl latch mrl_latvbst_1` (decks study/latch/tran.sp and vm.sp) is not a
-signoff bench. It runs as for `mrl_latref_1`, with one thread, 5 fF on Q, inputs that ramp from 0 to 100% in
-50 ps and a largest time step of 2 ps. Delays are taken from 50% to 50%, and the sequence of GATE and D is the
-same. The results are given in the following table.
+The stress bench runs the latch through ten sequences at 1.32 V and reads the largest voltage between any two
+terminals of any device (benches/README.md, section 3.5). The results of the signoff run for this cell are
+given in the following table, with the worst device from stress_worst.txt of the same run.
+
+| point | vbst_max_v (V) | share of 1.6 V (%) | worst device | pair | sequence | time (ns) |
+|---|---|---|---|---|---|---|
+| tt, 1.32 V, 25 C | 1.496 | 93.5 | M6 | VDS | d_pulse | 6.075 |
+| tt, 1.32 V, 125 C | 1.455 | 91.0 | M6 | VDS | gate_rise_1 | 1.075 |
+| ss, 1.32 V, 25 C | 1.528 | 95.5 | M6 | VDS | d_pulse | 6.085 |
+| ss, 1.32 V, 125 C | 1.494 | 93.4 | M6 | VDS | d_pulse | 6.085 |
+
+The row stress_vbst (at most 1.6 V) passes with 1.528 V at ss and 25 C. M6 (X14 in the extracted netlist) is
+the worst device at every point, each time just after N1 falls. The channels of M4 and M5 then leave their
+charge on Y, which dips below VSS while M6's drain is at VDD. X itself peaks at 1.389 V at 1.32 V (tt, 25 C),
+and at 1.445 V at the kit's fast corner at -40 C (section 7.1).
+
+### 4.4 Critical charge of NQ
+
+The stage study strikes NQ, held high in the closed latch, with a double-exponential current to VSS (5 ps rise
+and 50 ps fall constants) and finds the least charge that flips Q. At tt, 1.2 V and 25 C it is 18.75 fC
+(`tclsh study/run.tcl stage mrl_latvbst_1 mrl_rlatvbst_1`, commit 6b3fe35). The paper's stage flips at
+5.02 fC on the same wiring. While NQ is high, N1 is low and MPQ holds NQ to VDD against the strike. The rows
+qcrit_st_over_ref and qcrit_vbst_over_ref wait for the critical-charge bench, which is not built yet.
+
+### 4.5 Transient check
+
+The transient check `tclsh study/run.tcl latch mrl_latvbst_1` (decks study/latch/tran.sp and vm.sp, commit
+2076729) is not a signoff bench. It runs as for `mrl_latref_1`, with 5 fF on Q, inputs that ramp from 0 to
+100% in 50 ps and a largest time step of 2 ps. Delays are taken from 50% to 50%. The results are given in the
+following table.
 
 | figure | tt | ss |
 |---|---|---|
-| D to Q, Q rising (ps) | 187.4 | 315.8 |
-| D to Q, Q falling (ps) | 1346.3 | 3234.5 |
-| GATE to Q, Q rising (ps) | 237.0 | 369.4 |
-| GATE to Q, Q falling (ps) | 1118.8 | 2427.7 |
-| least Q while holding 1, D toggling (V) | 1.19976 | 1.07972 |
-| greatest Q while holding 0, D toggling (mV) | 0.21 | 0.53 |
-| Q 3 ns after D fell, transparent (V) | 0.0003 | 0.665 |
+| D to Q, Q rising (ps) | 228.7 | 372.2 |
+| D to Q, Q falling (ps) | 182.2 | 292.7 |
+| GATE to Q, Q rising (ps) | 255.8 | 413.2 |
+| GATE to Q, Q falling (ps) | 194.2 | 310.4 |
+| least Q while holding 1, D toggling (V) | 1.19977 | 1.07972 |
+| greatest Q while holding 0, D toggling (mV) | 0.18 | 0.22 |
 
-Q falls when NQ rises, through M2 alone. In this sequence D fell 4 ns after it rose. NQ's fall had coupled X
-down through M3, and M1 had charged X back only to about VDD - Vth1, so M2 starts weak. From the DC state of
-the study in section 7, with X at 0.987 V, Q falls in 651 ps at tt and 1054 ps at ss. A library user should
-take the slower figures. D to Q falling is 7.2 times D to Q rising at tt and 10.2 times at ss.
+Q falls as NQ rises, which MPQ carries, so Q's fall is faster than its rise. On the cell as first drawn, whose
+NQ rose through M2 alone, D to Q falling took 1346.3 ps at tt and 3234.5 ps at ss (previous datasheet). The
+paper's Table 1 gives 0.16 ns from D to Q for its VB-ST latch at 1 V in its 65 nm process.
 
-The paper's Table 1 has the VB-ST latch as the fastest of its four (0.16 ns D to Q at 1 V in its 65 nm
-process). On SG13G2 at 1.2 V, with the sizes of section 3, it is the slowest on Q's fall.
-
-The ramp of vm.sp (D from 0 to VDD in 1 us and back) crosses at 0.693 V rising and 0.673 V falling at tt, and
-at 0.652 V and 0.609 V at ss. X moves with NQ and settles on its own slow scale (M1 below threshold),
-so these are not DC thresholds of the stage. They show no Schmitt hysteresis at this ramp.
+The ramp of vm.sp (D from 0 to VDD in 1 us and back, GATE = 1) reads D where NQ crosses N1. That happens at
+0.760 V rising and 0.624 V falling at tt, and at 0.688 V and 0.561 V at ss, so the stage shows 136 mV and
+127 mV of hysteresis at this ramp. The cell as first drawn showed 20 mV at tt (previous datasheet). Q crosses
+half of VDD within 1 mV of the same values of D.
 
 ## 5. Area
 
 The cell is compared with the reference latch and the kit's latch in the following table.
 
-| cell | sites | width x height (um) | area (um2) |
-|---|---|---|---|
-| mrl_latvbst_1 | 16 | 7.68 x 3.36 | 25.805 |
-| mrl_latref_1 | 10 | 4.80 x 3.36 | 16.128 |
-| sg13g2_dlhq_1 (kit LEF) | - | 8.16 x 3.78 | 30.845 |
+| cell | sites | outline (um) | lvs area (um2) | drawn box (um) | drawn box (um2) |
+|---|---|---|---|---|---|
+| mrl_latvbst_1 | 19 | 9.12 x 3.36 | 30.643 | 9.12 x 3.89 | 35.48 |
+| mrl_latref_1 | 10 | 4.80 x 3.36 | 16.128 | 4.80 x 3.89 | 18.67 |
+| sg13g2_dlhq_1 (kit LEF) | - | 8.16 x 3.78 | 30.84 | - | - |
 
-The area of 25.805 um2 is the figure `mrl_latvbst_1.area_um2` of `signoff run signoff/mosretainlatch.toml`. It
-is 83.7% of the kit cell and 160% of the reference latch. The width is 7.68 um against the kit cell's 8.16 um.
+The lvs area is the figure `mrl_latvbst_1.area_um2` of the signoff run. It is 99.4% of the kit cell and 190% of
+the reference latch. The stretch row area_vbst takes the drawn bounding box, which includes the VSS rail below
+the outline and the NWell above it, and it is missed with 35.48 um2 against 30.84 um2 (plan:spec:area_vbst in
+signoff/pending). The stage within the rating takes 19 sites against the 16 of the cell as first drawn.
 
-The stretch row `area_vbst` takes the drawn bounding box, with the NWell 0.31 um past the top edge. That is
-7.68 x 3.89 = 29.875 um2, under the row's 30.84 um2.
-
-The paper's VB-ST latch is 1.35 times its reference latch in area (its section 4.6). Here it is 1.60 times.
+The paper's VB-ST latch is 1.35 times its reference latch in area (its section 4.6). Here it is 1.90 times.
 
 ## 6. Layout
 
@@ -321,107 +351,152 @@ layout fault apart.
 
 ## 7. Sizes and the study behind them
 
-The cell is sized for 1.2 V at tt and ss. The frame keeps the reference latch's sizes, so the three latches
-differ only in I1.
+The frame keeps the reference latch's sizes, so the three latches differ only in I1. The stage study compares
+the library's stage with the designs it replaced, and the vbst study weighs M3's plate and M2's size on the
+drawn cell. Neither is a signoff bench. The sizes of M3, the diodes, MS and MPQ are those of the library's
+stage, and neither study sweeps them.
 
-### 7.1 The study
+### 7.1 The stage study
 
-The study `tclsh study/run.tcl vbst mrl_latvbst_1` (deck study/vbst/m2.sp) is not a signoff bench. It runs three
-variants of the extracted netlist side by side, which study/vbst/prepare.tcl writes:
+The stage study `tclsh study/run.tcl stage mrl_latvbst_1 mrl_rlatvbst_1` (study/stage, commit 6b3fe35) writes
+five variants of each VB-ST cell from its extracted netlist. Only device lines change, so every variant keeps
+the layout's wiring capacitance, including that of nets whose devices it drops. The variants of this cell are
+the following.
 
-- `nq`, the cell as drawn, with M3's source and drain on NQ.
-- `y`, with M3's source and drain on Y, the other reading of the text.
-- `cut`, with M3's gate on NQ, so that M3 is cut from X.
+- library is the cell as drawn.
+- paper is the paper's stage, with one diode-connected LV NMOS of 0.50/0.13 um from VDD to X, M2 on VDD, M3 of
+  0.50/0.50 um and no MS, MPC or MPQ. It is this cell as first drawn.
+- mpc is paper with MPC feeding M2 through PU, the stage with which `mrl_rlatvbst_1` was first drawn.
+- hv_m1 is mpc with M1 an sg13_hv_nmos of 0.30/1.00 um, whose higher threshold starts X lower.
+- restorer starts X low with an HV M1 of 0.40/1.05 um and MS of 0.60 um, has M3 of 0.25/0.45 um, M2 of
+  0.35/0.13 um and MPC but no MPQ, and completes NQ's swing with a PMOS of 0.30/0.30 um from VDD to NQ, gated by
+  N2. The new PMOS has no wiring of its own.
 
-M2's W and L are set on each variant's device line. The extracted wiring and M2's drawn diffusion areas stay as
-drawn. Each point is one transient. The latch is transparent (GATE = 1) and starts from the DC operating point
-with D = 1 (N1 high, NQ low). D falls at 1 ns in 50 ps, Q is loaded with 5 fF, and the largest time step is
-2 ps. The figures are defined in the following table.
+At each point the latch is transparent and starts from the DC state with D = 1. D falls at 1 ns in 50 ps, with
+5 fF on Q. The static current is that of VDD and VDDC together in each stored state. The variants are judged
+on three rows. The rating holds if X's peak is at most 1.6 V at 1.32 V at tt and ss, 25 C and 125 C, as in the
+row stress_vbst. The bootstrap holds if X rises at least 500 mV at tt 1.2 V 25 C and at ss 1.08 V 125 C, with
+under 1,000 nA in either stored state there. The write holds if NQ reaches 95% of VDD within 10 ns of D's
+edge at every point. The kit's fast corner (ff, 1.32 V, -40 C) is shown beside the others and does not enter
+the rating.
 
-| figure | definition |
-|---|---|
-| I | the VDD current in that DC state, NQ low, where M4 and M5 fight M2 |
-| boost | X's peak after D falls less X at 1 ns, as in the bootstrap bench |
-| tNQ | D falling to NQ rising, 50% to 50% |
-| tQ | D falling to Q falling, 50% to 50% |
+The window table below gives X's peak and X's rise from NQ at 10% of VDD (the bootstrap bench's reading), in
+mV, for each variant of this cell at each point.
 
-The results at tt (1.2 V, 25 C) are given in the following table. The drawn point is in bold.
+| variant | tt 1.20 V 25 C | tt 1.20 V 125 C | tt 1.32 V 25 C | tt 1.32 V 125 C | ss 1.08 V 125 C | ss 1.32 V 25 C | ss 1.32 V 125 C | ss 1.08 V 25 C | ss 1.08 V -40 C | ff 1.32 V -40 C | rating | bootstrap | write |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| library | 1208 / 498 | 1189 / 510 | 1389 / 589 | 1375 / 601 | 911 / 358 | 1223 / 484 | 1262 / 521 | 907 / 334 | 752 / 283 | 1445 / 642 | yes | no | yes |
+| paper | 1873 / 861 | 1949 / 857 | 2062 / 951 | 2136 / 946 | 1744 / 765 | 2034 / 946 | 2118 / 942 | 1650 / 763 | 1492 / 667 | 2026 / 957 | no | no | no |
+| mpc | 1990 / 854 | 2078 / 849 | 2191 / 942 | 2276 / 936 | 1851 / 759 | 2150 / 938 | 2246 / 933 | 1747 / 760 | 1673 / 758 | 2165 / 948 | no | yes | yes |
+| hv_m1 | 1720 / 876 | 1837 / 878 | 1916 / 971 | 2026 / 969 | 1646 / 780 | 1896 / 960 | 2023 / 965 | 1291 / 554 | 930 / 279 | 1872 / 979 | no | yes | no |
+| restorer | 1430 / 579 | 1470 / 608 | 1628 / 672 | 1667 / 696 | 1282 / 494 | 1592 / 627 | 1674 / 672 | 981 / 217 | 788 / 96 | 1607 / 688 | no | no | no |
 
-| M2 W/L (um) | I, nq (uA) | boost, nq (mV) | tNQ, nq (ps) | tQ, nq (ps) | boost, y (mV) | tNQ, y (ps) | boost, cut (mV) |
+The figures behind the bootstrap and write rows, with Q's delay and NQ's critical charge, are given in the
+following table. The static current is that of the worse stored state, and the critical charge is taken at tt,
+1.2 V and 25 C.
+
+| variant | static, tt 1.2 V 25 C (nA) | static, ss 1.08 V 125 C (nA) | NQ after 10 ns, ss 1.08 V 25 C (%) | NQ after 10 ns, ss 1.08 V -40 C (%) | D to Q falling, tt 1.2 V 25 C (ps) | D to Q falling, ss 1.08 V 125 C (ps) | critical charge of NQ (fC) |
 |---|---|---|---|---|---|---|---|
-| 0.15/0.13 | 34.58 | 770 | 271 | 521 | 212 | 3685 | 93 |
-| 0.15/0.25 | 28.48 | 794 | 290 | 510 | 382 | 1230 | 162 |
-| **0.15/0.50** | **19.77** | **828** | **410** | **651** | 519 | 1009 | 308 |
-| 0.15/1.00 | 11.90 | 863 | 680 | 977 | 638 | 1203 | 551 |
-| 0.15/2.00 | 6.54 | 896 | 1230 | 1616 | 724 | 1702 | 723 |
-| 0.30/1.00 | 20.92 | 858 | 369 | 586 | 707 | 558 | 680 |
+| library | 0.161 | 1.33 | 100.0 | 100.0 | 183 | 295 | 18.75 |
+| paper | 19,770 | 11,362 | 100.0 | 89.3 | 673 | 1088 | 5.02 |
+| mpc | 1.29 | 1.68 | 100.0 | 100.0 | 535 | 876 | 5.05 |
+| hv_m1 | 37.8 | 5.69 | 75.2 | 43.9 | 1253 | 1642 | 3.60 |
+| restorer | 0.152 | 1.26 | 46.0 | 26.6 | 2126 | 3912 | 10.97 |
 
-The results at ss (1.08 V, 125 C) are given in the following table.
+The run writes the window table and every figure by variant and point to build/study/stage/window.md
+(study/stage/report.tcl).
 
-| M2 W/L (um) | I, nq (uA) | boost, nq (mV) | tNQ, nq (ps) | tQ, nq (ps) | boost, y (mV) | tNQ, y (ps) | boost, cut (mV) |
-|---|---|---|---|---|---|---|---|
-| 0.15/0.13 | 21.17 | 667 | 393 | 819 | 161 | 4078 | 74 |
-| 0.15/0.25 | 16.89 | 696 | 434 | 804 | 313 | 1480 | 144 |
-| **0.15/0.50** | **11.36** | **729** | **641** | **1054** | 422 | 1360 | 270 |
-| 0.15/1.00 | 6.68 | 760 | 1093 | 1611 | 510 | 1755 | 463 |
-| 0.15/2.00 | 3.62 | 783 | 2005 | 2687 | 572 | 2608 | 610 |
-| 0.30/1.00 | 11.94 | 753 | 578 | 947 | 607 | 797 | 584 |
+### 7.2 Conclusion
 
-The static current of the `y` variant lies within 3% of that of `nq`, and that of `cut` is up to 36% higher (at
-L 0.13 um, tt). These currents are left out of the tables, and the deck prints them.
+No variant meets the 1.6 V rating and the 500 mV of bootstrap_vbst together with a static current under 1 uA.
+Each lever costs at least one of the rows.
 
-### 7.2 M3's other plate on NQ
+- The paper's stage rises 861 mV at tt and 765 mV at ss, but X peaks at up to 2.14 V at 1.32 V. With NQ low,
+  M4 and M5 fight M2 for 19,770 nA at tt, and at ss 1.08 V -40 C NQ reaches only 89% of VDD within 10 ns.
+- MPC removes that current, and the mpc variant meets the bootstrap row and writes at every point, but X then
+  peaks at up to 2.28 V.
+- An HV M1 starts X 0.29 V lower and still lets it peak at 2.03 V. NQ rises through M2 alone and reaches only
+  75% of VDD at ss 1.08 V 25 C within 10 ns, and 44% at -40 C.
+- The restorer keeps X's peak to 1.67 V, still above the rating, and rises 494 mV at ss. NQ's swing then
+  depends on the bootstrap and on the restorer, which N2 turns on only after NQ has crossed I3's threshold. At
+  ss 1.08 V the write does not complete within 10 ns, with NQ at 46% of VDD at 25 C and 27% at -40 C.
 
-M3's other plate is on NQ. On NQ, X rises 828 mV at tt and 729 mV at ss. On Y, it rises 519 and 422 mV, under
-the 500 mV of the row bootstrap_vbst at ss. The reason, deduced from the circuit, is that Y rises
-only as M6 lifts it. M6's gate is NQ, so the plate on Y moves late.
+The rating comes first. The library's stage keeps X at or under 1.389 V at 1.32 V (1.445 V at the kit's fast
+corner), carries NQ's rise on MPQ and writes at every point, with Q falling 183 ps after D at tt and 300 ps
+at ss 1.08 V -40 C. The cost is the bootstrap. X still rises 497.5 mV at tt and 357.7 mV at ss in the
+bootstrap bench, and the project's row bootstrap_floor holds that rise to at least 300 mV, so that a cell whose
+M3 is cut from X fails (section 9). The paper's unmodified stage stays in the study as the variant paper.
 
-With the plate on Y, NQ also rises 2.5 times slower at tt (1009 against 410 ps), because M3 then loads NQ
-without lifting X in time.
+### 7.3 The cell as first drawn
 
-### 7.3 M2 at W 0.15 um and L 0.50 um
+The cells as first drawn carried the paper's stage in this cell and the mpc stage in `mrl_rlatvbst_1`. Their
+figures are compared with the present cell in the following table. The figures of this cell as first drawn are
+those of its previous datasheet (hold bench and latch study, main at commit 473648d), and those of
+`mrl_rlatvbst_1` come from a run with the readings of section 7.1 on its netlist extracted at commit 7ab2aa8.
+The variants paper and mpc repeat both stages on the present wiring.
 
-M2 is sized against the static current and NQ's rise. In the state with NQ low, M1 keeps X near VDD (0.987 V at
-tt, hold bench), so M2 conducts and M4 and M5 fight it. The static current falls with M2's L, from 34.58 uA at
-L 0.13 um to 6.54 uA at L 2.00 um at tt. NQ's rise slows in step, with tNQ going from 271 to 1230 ps.
+| figure | as first drawn | variant on the present wiring | present cell |
+|---|---|---|---|
+| X's highest peak at 1.32 V, tt and ss (V) | 2.204 (`mrl_rlatvbst_1`, tt, 125 C) | 2.136 (paper), 2.185 (mpc of `mrl_rlatvbst_1`) | 1.389 |
+| current with NQ low, tt, 1.2 V (nA) | 19,770 (hold bench) | 19,770 (paper) | 0.212 (hold bench) |
+| critical charge of NQ, tt, 1.2 V (fC) | 4.16 (`mrl_rlatvbst_1`) | 5.02 (paper), 4.31 (mpc of `mrl_rlatvbst_1`) | 18.75 |
+| D to Q, Q falling, tt, 1.2 V (ps) | 1346.3 (latch study) | 673 (paper, from the DC state) | 182.2 (latch study) |
 
-No size reaches the specification's stretch row static_vbst (1,000 nA). That needs M2 about 20 times weaker
-than at L 0.50 um, and by the trend of the table NQ's rise would then take several ns (not simulated). The row
-is printed and gates nothing. It stands on signoff/pending with the figure. The retention latch cuts this path
-with a PMOS instead (the second review of the plan, case 3).
+On the same wiring, X peaks 0.75 V lower than with the paper's stage. The current with NQ low is five orders
+of magnitude smaller, and NQ's critical charge is 3.7 times that of the paper's stage and 4.5 times the
+figure of the first `mrl_rlatvbst_1`. The new wiring alone moves the old stages little (2.185 against 2.204 V,
+and 4.31 against 4.16 fC).
 
-L 0.50 um draws 43% less than L 0.13 um. Q's fall (tQ) is then 651 ps at tt and 1054 ps at ss.
+### 7.4 M3's other plate on NQ
 
-W 0.15 um is the least. At the same W/L, 0.30/1.00 draws the same current with four times M2's gate area, and
-M2's gate to NQ then acts as a bootstrap capacitor of its own. With M3 cut from X, X still rises 680 mV at tt and
-584 mV at ss with M2 at 0.30/1.00, but only 308 and 270 mV at 0.15/0.50. The narrow M2 is therefore smaller, and
-it leaves M3 as the device that the row bootstrap_vbst measures ("mosretainlatch: design review of the plan",
-R-2).
+The vbst study `tclsh study/run.tcl vbst mrl_latvbst_1` (deck study/vbst/m2.sp, commit 659de58) runs three
+variants of the extracted netlist side by side, which study/vbst/prepare.tcl writes.
 
-### 7.4 M3 at W 0.50 um and L 0.50 um
+- nq is the cell as drawn, with M3's source and drain on NQ.
+- y has M3's source and drain on Y, the other reading of the paper's text.
+- cut has M3's gate on NQ, so that M3 is cut from X.
 
-M3 is the one bootstrap capacitor. Its 0.25 um2 of gate is 3.3 times M2's.
+Each point starts from the DC state with D = 1 and GATE = 1, and D falls at 1 ns in 50 ps with 5 fF on Q. At
+the drawn M2 the plates compare as in the following table.
 
-A first-order estimate of the boost takes NQ's step times the share of X's capacitance that couples to NQ. The
-capacitances on X are listed in the following table.
+| figure | nq, tt | y, tt | nq, ss | y, ss |
+|---|---|---|---|---|
+| X at D's edge (mV) | 577 | 577 | 442 | 442 |
+| X's rise from NQ at 10% of VDD (mV) | 497 | 518 | 358 | 381 |
+| X's peak (mV) | 1207 | 1154 | 911 | 870 |
+| D falling to NQ rising (ps) | 113 | 103 | 179 | 160 |
+| D falling to Q falling (ps) | 183 | 168 | 295 | 269 |
 
-| part | derivation | C (fF) |
-|---|---|---|
-| M3 in inversion | 0.25 um2 x 15.4 fF/um2 (the kit's `toxo` of 2.24 nm) | 3.9 |
-| M2's gate to its source side | about 2/3 of 0.075 um2 x 15.4 fF/um2 | 0.8 |
-| X's wiring | extracted, 0.11 fF of it to NQ | 0.91 |
-| M1's source junction and overlaps | | about 0.2 |
+On the present cell the plate on Y reads the larger rise, by 21 mV at tt and 23 mV at ss, and NQ rises 10 to
+19 ps sooner because M3 no longer loads it. The reading grows only because X stands lower when NQ crosses 10%
+(636 against 709 mV at tt). X's peak, which is what drives M2, is 53 mV lower at tt and 41 mV lower at ss. On
+Y the reading would pass 500 mV at tt, while at ss neither plate comes near it, so the row bootstrap_vbst stays
+missed either way. M3's plate therefore stays on NQ, as the schematic has it.
 
-X's capacitance other than M3 and M2 is thus 1.1 fF in all. NQ steps from 0.06 V to 1.20 V at tt. With M3, M2
-and the wiring to NQ over all of X's capacitance, the boost is 1.14 V x 4.8 / 5.8 = 0.94 V, against the bench's
-0.828 V. With M3 cut from X, NQ reaches only 1.03 V (bench on the fault's copy), and the estimate is
-0.97 V x 0.9 / 1.9 = 0.46 V, against 0.352 V.
+On the cell as first drawn, the plate on Y rose only 519 mV at tt and 422 mV at ss against 828 and 729 mV on
+NQ, and it slowed NQ's rise 2.5 times (the vbst study in the previous datasheet, which read X's rise from D's
+edge). NQ then rose through M2 alone. Now MPQ carries NQ's rise whatever M3 does.
 
-### 7.5 X above VDD
+### 7.5 M2 at W 0.15 um and L 0.50 um
 
-X rises above VDD, to 1.815 V at tt and 1.687 V at ss in the bootstrap bench. While it does, NQ and VDD sit at
-about 1.2 V, so M2's and M3's gates see about 0.6 V to their channels. signoff does not check voltages across
-devices, and the project has not held X's peak against the kit's reliability limits.
+With MPC in the stage, M2's size no longer sets the static current. The VDD current with NQ low stays between
+0.149 and 0.156 nA at tt over every M2 of the vbst study. M2's size now weighs the bootstrap against the check
+that finds a cut M3, because M2's gate couples X to NQ as M3 does. The results of the same run are given in
+the following table, with the drawn point in bold.
+
+| M2 W/L (um) | rise, nq, tt (mV) | rise, nq, ss (mV) | rise, cut, tt (mV) | rise, cut, ss (mV) | D to Q falling, nq, tt (ps) |
+|---|---|---|---|---|---|
+| 0.15/0.13 | 463 | 346 | 266 | 225 | 183 |
+| 0.15/0.25 | 472 | 347 | 277 | 227 | 183 |
+| **0.15/0.50** | **497** | **358** | **309** | **239** | **183** |
+| 0.15/1.00 | 556 | 387 | 385 | 276 | 185 |
+| 0.15/2.00 | 673 | 455 | 541 | 361 | 187 |
+| 0.30/1.00 | 635 | 433 | 498 | 338 | 184 |
+
+At 0.15/0.50 um, X rises 239 mV at ss with M3 cut, well under the 300 mV of bootstrap_floor, so the floor
+tells a cut M3 from a working one. At L 1.00 um the margin shrinks to 24 mV, and at L 2.00 um or W 0.30 um a
+cell with M3 cut passes the floor. No M2 of the sweep reaches 500 mV at ss. Q's fall changes by 4 ps over the
+sweep, because MPQ carries NQ's rise.
 
 ## 8. Views
 
@@ -434,20 +509,25 @@ The cell has the following views besides its layout and schematic.
 - The Liberty description `char/cells/mrl_latvbst_1.tcl` is written at tt and ss by `char/liberty.tcl`. It has
   no tables yet.
 
-The logic check of `signoff run` simulates the extracted cell against both views at tt and ss, and 18 steps
-agree at each corner. The check holds each input vector for 6 ns (`step_ns` in signoff/mosretainlatch.toml),
-because Q's fall through M2 needs more than the 1.8 ns that the check takes from this Liberty. In trials at ss
-on the cell's earlier layout, 3 ns failed and 4 ns passed. The present layout passes at 6 ns.
+The logic check of the signoff run simulates the extracted cell against both views at tt and ss, and 18 steps
+agree at each corner. The check holds each input vector for 6 ns (`step_ns` in signoff/mosretainlatch.toml).
+That step was set for the cell as first drawn, whose Q fell through M2 alone in up to 3.2 ns at ss. Q now falls
+in 293 ps at ss (section 4.5).
 
 ## 9. Faults
 
-Each fault is a patch under tests/faults/ whose first lines say that it is a deliberate test bug. `signoff run`
-places each in a copy, remakes this cell's GDS ("mosretainlatch: design review of the plan", R-16) and must see
-the named check fail. The faults are listed in the following table.
+Each fault is a patch under tests/faults/ whose first lines say that it is a deliberate test bug. The signoff
+run places each in a copy, remakes this cell's GDS where the fault asks for it ("mosretainlatch: design review
+of the plan", R-16) and must see the named check fail. The five faults and what caught each in the signoff run
+are listed in the following table.
 
-| fault | what the patch does | fails |
+| fault | what the patch does | caught by |
 |---|---|---|
-| `m3_cut_from_x` | M3's gate on NQ, in the schematic and the layout | spec:bootstrap_vbst (351.8 mV at tt, 306.7 mV at ss) |
-| `m3_cut_from_x_layout` | no GatPoly bridge from M2's gate to M3's, the schematic unchanged | lvs |
-| `d_gate_swapped_labels` | the D and GATE pin labels swapped in the layout script | lvs |
-| `d_gate_swapped` | the nets D and GATE swapped in the schematic, the labels in the layout | logic (7 of 18 steps differ at tt) |
+| `stale_lef` | the VDD rail of `mrl_tap_1` 10 nm taller in the committed LEF than in the built one | rebuilt, on lef/mrl_tap_1.lef |
+| `m3_cut_from_x` | M3's gate on NQ, in the schematic and the layout | spec:bootstrap_floor, with 248.1 mV at ss against 357.7 mV on the clean cell |
+| `m3_cut_from_x_layout` | no GatPoly bridge from M2's gate to M3's, the schematic unchanged | lvs, with 16 nets in the layout against 15 in the schematic |
+| `d_gate_swapped_labels` | the D and GATE pin labels swapped in the layout script | lvs, on the devices at the ports D and GATE |
+| `d_gate_swapped` | the nets D and GATE swapped in the schematic, the labels in the layout | logic, with 7 of 18 steps differing at tt |
+
+With M3 cut from X, lvs passes because both views agree, and NQ still swings fully on MPQ. X still rises
+323.9 mV at tt through M2's gate, so only the floor at ss tells the fault.

@@ -2,7 +2,7 @@
 
 The cell is the VB-ST retention latch of the mosretainlatch library. It is the VB-ST latch `mrl_latvbst_1` with
 its keeper on the always-on supply VDDC, so that it keeps its state while a header switch (`mrl_hdrsw_1`) turns
-VDD off. It is a positive-level D latch with a sleep input, with 21 transistors in twenty sites.
+VDD off. It is a positive-level D latch with a sleep input, with 25 transistors in 23 sites.
 
 ## 1. Function
 
@@ -30,9 +30,16 @@ The devices are split between the two supplies as the following table shows.
 SLEEP_B = 0 closes TG1 and holds the loop whatever GATE and D do, also while VDD is off and they float. The
 NAND's NMOS stack is cut by SLEEP_B, so a floating GATE draws no current through it.
 
-MPC is a PMOS from VDDC to M2's drain PU, with its gate on N1 and its body on VDDC. It feeds M2 only while N1 is
-low. MPC thus cuts the VB-ST stage's static path while NQ is low and conducts when NQ must rise (the second
-review of the plan, case 3).
+I1 is the stage of `mrl_latvbst_1` with VDDC in place of VDD. Three diode-connected NMOS (M1A to M1C) charge X
+from VDDC, MS bleeds it, and M3, with its gate on X and its source and drain on NQ, lifts X as NQ rises. M2,
+gate X, pulls NQ up from PU. MPC is a PMOS from VDDC to PU, with its gate on N1 and its body on VDDC. It feeds
+M2 only while N1 is low, so it cuts the stage's static path while NQ is held low and conducts when NQ must rise
+(the second review of the plan, case 3). MPQ, from VDDC to NQ and gated by N1, carries NQ's rise. M4 and M5
+pull NQ down, and M6 holds Y at VDDC - Vth6 while NQ is high.
+
+The paper's stage bootstraps X well past the kit's rating of 1.6 V for every terminal pair of sg13_lv_nmos and
+sg13_lv_pmos, to 2.08 V at 1.32 V on this cell's wiring (section 7). The stage therefore departs from the
+paper, as in `mrl_latvbst_1`, and X peaks at 1.24 V at 1.32 V.
 
 ### 1.1 Sequence and its rules
 
@@ -68,7 +75,7 @@ The pins are listed in the following table.
 | D | input | Metal1 | x = 2.215 to 2.375, y = 0.40 to 2.96 |
 | GATE | input | Metal1 | x = 0.515 to 0.675, y = 0.45 to 1.50 |
 | SLEEP_B | input | Metal1 | x = 0.995 to 1.195, y = 0.97 to 1.50 |
-| Q | output | Metal1 | x = 9.135 to 9.295, y = 0.40 to 2.96 |
+| Q | output | Metal1 | x = 10.505 to 10.665, y = 0.40 to 2.96 |
 | VDD | power | Metal1 | top rail, y = 3.14 to 3.58 |
 | VSS | ground | Metal1 | bottom rail, y = -0.22 to 0.22 |
 | VDDC | power | Metal2 | band, y = 2.62 to 2.84, full width |
@@ -134,29 +141,31 @@ datasheet (benches/README.md).
 
 ## 4. Figures
 
-Every figure below is simulated on the netlist of `signoff extract signoff/mosretainlatch.toml mrl_rlatvbst_1`
-(Magic, wiring capacitance, no resistance) with the kit's models, ngspice 45 and one thread.
+Every figure below is simulated on the netlist that Magic extracts from the cell's layout, with wiring
+capacitance and no resistance, the kit's models, ngspice 45 and one thread. The signoff figures come from
+`signoff run signoff/mosretainlatch.toml --only spec,faults` at commit 9b98e43 (the signoff run in what
+follows). The study figures come from the study runs named with them, on the netlist of
+`signoff extract signoff/mosretainlatch.toml mrl_rlatvbst_1` from the same layout.
 
 ### 4.1 Retention
 
-The retention bench (`signoff sim signoff/mosretainlatch.toml retention`, and `signoff run`) runs the sequence
-of section 1.1 for kept 1 and kept 0. Each case has its own header (`mrl_hdrsw_1`) and VDD domain of 10 fF. The
-results are given in the following table.
+The retention bench runs the sequence of section 1.1 for kept 1 and kept 0. Each case has its own header
+(`mrl_hdrsw_1`) and VDD domain of 10 fF. The results of the signoff run are given in the following table.
 
 | figure | tt | ss | row |
 |---|---|---|---|
 | kept | 1 | 1 | retention_kept, at least 1 |
 | kept_gate_float (GATE floating, pulled to VDDC, while VDD is off) | 1 | 1 | - |
 | overwritten (GATE = 1 at SLEEP_B's rise takes D) | 1 | 1 | - |
-| highest VDD while off, 20 to 1009 ns (mV) | 0.011 | 0.021 | - |
-| vddc_na_1, kept 1 (nA) | 0.286 | 1.230 | - |
-| vddc_na_0, kept 0 (nA) | 2.421 | 2.085 | - |
-| vddc_na, the greater (nA) | 2.421 | 2.085 | retention_current, at most 1,000, at tt |
+| highest VDD while off (mV) | 0.009 | 0.020 | - |
+| vddc_na_1, kept 1 (nA) | 0.267 | 1.506 | - |
+| vddc_na_0, kept 0 (nA) | 0.194 | 1.146 | - |
+| vddc_na, the greater (nA) | 0.267 | 1.506 | retention_current, at most 1,000, at tt |
+| VDD back at the end (% of VDDC) | 100.0 | 100.0 | - |
 
-The bench reads the VDDC current as its mean from 900 to 1000 ns, 0.9 us into the sleep. With 0 kept, NQ is
-then still rising, so the bench reads more than the DC state gives (2.421 nA against the study's 0.730 nA at
-tt). A scratch transient of the schematic at tt, from the kept-0 state with VDD at 0 V, had NQ at 0.84 V after
-1 us and 1.07 V after 1 ms.
+The bench reads the VDDC current as its mean from 900 to 1000 ns, 0.9 us into the sleep. The DC states of the
+ret study give 0.237 nA with 1 kept and 0.172 nA with 0 kept at tt (section 7.2), so the sleep has settled by
+then.
 
 tests/retention.test runs the bench on a copy whose keeper is wired to VDD
 (tests/cases/retention/keeper_on_vdd.patch, on the schematic). It gives kept = 0, with VDD below 50 mV
@@ -167,53 +176,84 @@ below 50 mV) and a Q that never comes back each give kept = 0.
 
 ### 4.2 Static hold
 
-The hold bench, with VDD on, gives ret_ok = 1 at tt and ss. The current of VDD and VDDC together is given in
-the following table.
+The hold bench holds the latch with VDD on, GATE = 0 and D at the rail opposite the stored value, with VDDC
+tied to VDD. It gives ret_ok = 1 at tt and ss. X and the current of VDD and VDDC together are given in the
+following table (signoff run). Stored 1 is the state with NQ low.
 
-| corner | stored 1 (nA) | stored 0 (nA) |
-|---|---|---|
-| tt | 0.273 | 1.331 |
-| ss | 1.191 | 1.702 |
+| corner | X, stored 1 / 0 (V) | stored 1 (nA) | stored 0 (nA) |
+|---|---|---|---|
+| tt, 1.2 V, 25 C | 0.587 / 0.605 | 0.254 | 0.201 |
+| ss, 1.08 V, 125 C | 0.460 / 0.461 | 1.461 | 1.307 |
 
-### 4.3 Transient check
+### 4.3 Bootstrap
 
-The transient check `tclsh study/run.tcl latch mrl_rlatvbst_1` (decks study/latch/tran.sp and vm.sp) is not a
-signoff bench. It runs as for `mrl_latref_1`, with SLEEP_B tied to VDDC by study/latch/prepare.tcl. The results
-are given in the following table.
+The bootstrap bench and its rows read `mrl_latvbst_1` alone. In this cell the stage study (section 7.1)
+gives X's rise from NQ at 10% of VDD as 397 mV at tt, 1.2 V, 25 C and 280 mV at ss, 1.08 V, 125 C, with X
+peaking at 1.076 V and 0.813 V. NQ reaches VDDC at every point of the study. X rises less than in
+`mrl_latvbst_1` (497.5 and 357.7 mV) on a different wiring, in which 0.58 fF of X's 1.11 fF goes to VSS
+against 0.31 fF of 1.03 fF there (section 6.1).
+
+### 4.4 Device stress
+
+The stress bench runs this cell through the six sequences it shares with `mrl_latvbst_1` and four of SLEEP_B,
+at 1.32 V (benches/README.md, section 3.5). The results of the signoff run are given in the following table,
+with the worst device from stress_worst.txt of the same run.
+
+| point | ret_max_v (V) | share of 1.6 V (%) | worst device | pair | sequence | time (ns) |
+|---|---|---|---|---|---|---|
+| tt, 1.32 V, 25 C | 1.488 | 93.0 | M2 | VSB | d_pulse | 1.095 |
+| tt, 1.32 V, 125 C | 1.457 | 91.1 | M2 | VSB | d_pulse | 1.095 |
+| ss, 1.32 V, 25 C | 1.509 | 94.3 | M2 | VSB | gate_rise_0 | 1.195 |
+| ss, 1.32 V, 125 C | 1.479 | 92.4 | M2 | VSB | d_pulse | 1.105 |
+
+The row stress_ret (at most 1.6 V) passes with 1.509 V at ss and 25 C. M2 (X11 in the extracted netlist) is
+the worst device at every point, from its source PU to its body, each time just after N1 rises. MPC then turns
+off, and its gate lifts PU above VDDC. X itself peaks at 1.237 V at 1.32 V (tt, 25 C) and at 1.277 V at the
+kit's fast corner at -40 C (section 7.1).
+
+### 4.5 Critical charge of NQ
+
+The stage study strikes NQ, held high in the closed latch, with a double-exponential current to VSS (5 ps rise
+and 50 ps fall constants) and finds the least charge that flips Q. At tt, 1.2 V and 25 C it is 16.52 fC
+(`tclsh study/run.tcl stage mrl_latvbst_1 mrl_rlatvbst_1`, commit 6b3fe35). The stage as first drawn in this
+cell (the variant mpc) flips at 4.31 fC on the same wiring.
+
+### 4.6 Transient check
+
+The transient check `tclsh study/run.tcl latch mrl_rlatvbst_1` (decks study/latch/tran.sp and vm.sp, commit
+2076729) is not a signoff bench. It runs as for `mrl_latref_1`, with SLEEP_B tied to VDDC by
+study/latch/prepare.tcl. The results are given in the following table.
 
 | figure | tt | ss |
 |---|---|---|
-| D to Q, Q rising (ps) | 168.0 | 280.0 |
-| D to Q, Q falling (ps) | 804.5 | 1895.6 |
-| GATE to Q, Q rising (ps) | 279.1 | 450.0 |
-| GATE to Q, Q falling (ps) | 777.4 | 1602.7 |
-| least Q while holding 1, D toggling (V) | 1.19989 | 1.07987 |
-| greatest Q while holding 0, D toggling (mV) | 0.073 | 0.121 |
+| D to Q, Q rising (ps) | 190.8 | 308.8 |
+| D to Q, Q falling (ps) | 161.9 | 258.4 |
+| GATE to Q, Q rising (ps) | 284.0 | 461.0 |
+| GATE to Q, Q falling (ps) | 264.8 | 428.8 |
+| least Q while holding 1, D toggling (V) | 1.19989 | 1.07988 |
+| greatest Q while holding 0, D toggling (mV) | 0.077 | 0.101 |
 
-Q falls through M2, MPC and NQ's rise, as in `mrl_latvbst_1`. From the DC state of the study in section 7, it
-falls in 460 ps at tt. GATE reaches the transmission gates through the NAND and I0. GATE to Q is therefore
-slower than in `mrl_latvbst_1` on Q's rise (279.1 against 228.0 ps at tt) and faster on its fall (777.4
-against 1035.2 ps).
+Q falls as NQ rises, which MPQ carries. On the cell as first drawn, D to Q falling took 804.5 ps at tt and
+1895.6 ps at ss (previous datasheet). GATE reaches the transmission gates through the NAND and I0, so GATE to Q
+is slower than in `mrl_latvbst_1` (284.0 against 255.8 ps rising and 264.8 against 194.2 ps falling, at tt).
+
+The ramp of vm.sp reads D where NQ crosses N1, at 0.759 V rising and 0.625 V falling at tt, and at 0.687 V and
+0.562 V at ss, as in `mrl_latvbst_1`.
 
 ## 5. Area
 
 The cell is compared with `mrl_latvbst_1` and the kit's latch in the following table.
 
-| cell | sites | width x height (um) | area (um2) |
-|---|---|---|---|
-| mrl_rlatvbst_1 | 20 | 9.60 x 3.36 | 32.256 |
-| mrl_latvbst_1 | 16 | 7.68 x 3.36 | 25.805 |
-| sg13g2_dlhq_1 (kit LEF) | - | 8.16 x 3.78 | 30.845 |
+| cell | sites | outline (um) | lvs area (um2) | drawn box (um) | drawn box (um2) |
+|---|---|---|---|---|---|
+| mrl_rlatvbst_1 | 23 | 11.04 x 3.36 | 37.094 | 11.04 x 3.89 | 42.95 |
+| mrl_latvbst_1 | 19 | 9.12 x 3.36 | 30.643 | 9.12 x 3.89 | 35.48 |
+| sg13g2_dlhq_1 (kit LEF) | - | 8.16 x 3.78 | 30.84 | - | - |
 
-The area of 32.256 um2 is the figure `mrl_rlatvbst_1.area_um2` of `signoff run signoff/mosretainlatch.toml`. It
-is 104.6% of the kit cell, which has no retention, and 125% of `mrl_latvbst_1`.
-
-The stretch row `area_ret` takes the drawn bounding box. That is 9.60 x 3.89 = 37.344 um2, under the row's
-46.27 um2 (1.5 times the kit cell).
-
-The NMOS row sets the width. ENB, EN, D, X, PU, Y, Q and VSS each end an odd number of NMOS channels (M3 counts
-twice on NQ), and each island's chain has two ends, so the row needs four Activ islands. They span 9.47 um,
-while 19 sites are 9.12 um.
+The lvs area is the figure `mrl_rlatvbst_1.area_um2` of the signoff run. It is 120.3% of the kit cell, which has
+no retention, and 121% of `mrl_latvbst_1`. The stretch row area_ret takes the drawn bounding box, which includes
+the VSS rail below the outline and the NWell above it, and it passes with 42.95 um2 against 46.27 um2 (1.5
+times the kit cell). The cell as first drawn took 20 sites.
 
 ## 6. Layout
 
@@ -343,15 +383,50 @@ fault.
 
 ## 7. Sizes and the study behind them
 
-Section 3 gives the sizes. The study below compares the keeper's current with and without MPC.
+I1 takes the sizes of the stage of `mrl_latvbst_1`, whose section 7 gives the study behind them and its
+conclusion. The figures of this cell's own variants and the keeper's current with and without MPC are given
+below.
 
-### 7.1 The keeper's current, with and without MPC
+### 7.1 The stage study
 
-The study `tclsh study/run.tcl ret mrl_rlatvbst_1` (decks study/ret/cut.sp and rise.sp) is not a signoff bench.
-It runs two variants of the extracted netlist, which study/ret/prepare.tcl writes:
+The stage study `tclsh study/run.tcl stage mrl_latvbst_1 mrl_rlatvbst_1` (study/stage, commit 6b3fe35) writes
+the same five variants of this cell as of `mrl_latvbst_1` (library, paper, mpc, hv_m1 and restorer, described
+in its section 7.1), with VDDC as the stage supply. Each keeps the layout's wiring capacitance. The mpc variant
+is the stage with which this cell was first drawn. The window table below gives X's peak and X's rise from NQ
+at 10% of VDD, in mV, with the verdicts on the rows of that section.
 
-- `cut`, the cell as drawn.
-- `nocut`, with M2's drain moved from PU to VDDC, which is the stage of `mrl_latvbst_1`.
+| variant | tt 1.20 V 25 C | tt 1.20 V 125 C | tt 1.32 V 25 C | tt 1.32 V 125 C | ss 1.08 V 125 C | ss 1.32 V 25 C | ss 1.32 V 125 C | ss 1.08 V 25 C | ss 1.08 V -40 C | ff 1.32 V -40 C | rating | bootstrap | write |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| library | 1076 / 397 | 1062 / 411 | 1237 / 472 | 1231 / 488 | 813 / 280 | 1075 / 375 | 1131 / 416 | 800 / 256 | 633 / 218 | 1277 / 515 | yes | no | yes |
+| paper | 1821 / 804 | 1898 / 799 | 2006 / 888 | 2079 / 882 | 1696 / 711 | 1976 / 881 | 2060 / 878 | 1598 / 704 | 1397 / 567 | 1972 / 897 | no | no | no |
+| mpc | 1909 / 806 | 1995 / 801 | 2102 / 890 | 2185 / 883 | 1774 / 714 | 2058 / 885 | 2153 / 879 | 1669 / 714 | 1561 / 677 | 2080 / 898 | no | yes | yes |
+| hv_m1 | 1603 / 797 | 1745 / 824 | 1811 / 907 | 1927 / 911 | 1555 / 724 | 1690 / 796 | 1920 / 904 | 1079 / 378 | 788 / 174 | 1771 / 917 | no | yes | no |
+| restorer | 1240 / 440 | 1278 / 466 | 1415 / 514 | 1458 / 541 | 949 / 204 | 1380 / 473 | 1467 / 515 | 850 / 134 | 683 / 42 | 1392 / 529 | yes | no | no |
+
+The figures behind the bootstrap and write rows are given in the following table. The static current is that
+of VDD and VDDC together in the worse stored state, and the critical charge is taken at tt, 1.2 V and 25 C.
+A write that did not complete within 10 ns is given as none.
+
+| variant | static, tt 1.2 V 25 C (nA) | static, ss 1.08 V 125 C (nA) | NQ after 10 ns, ss 1.08 V 25 C (%) | NQ after 10 ns, ss 1.08 V -40 C (%) | D to Q falling, tt 1.2 V 25 C (ps) | D to Q falling, ss 1.08 V 125 C (ps) | critical charge of NQ (fC) |
+|---|---|---|---|---|---|---|---|
+| library | 0.221 | 1.66 | 100.0 | 100.0 | 164 | 262 | 16.52 |
+| paper | 19,770 | 11,362 | 99.9 | 82.9 | 606 | 979 | 4.28 |
+| mpc | 1.35 | 2.02 | 100.0 | 96.3 | 524 | 859 | 4.31 |
+| hv_m1 | 38.0 | 5.96 | 57.9 | 33.3 | 1432 | 1772 | 2.96 |
+| restorer | 0.214 | 1.60 | 36.3 | 18.5 | 7472 | none | 9.65 |
+
+As in `mrl_latvbst_1`, no variant meets the 1.6 V rating and the bootstrap row together. The restorer keeps
+the rating in this cell (1.467 V at most), but X rises only 204 mV at ss 1.08 V 125 C, and NQ reaches only
+50% of VDDC there within 10 ns. The library's stage keeps the rating, writes at every point and holds NQ with
+the largest critical charge of the five.
+
+### 7.2 The keeper's current, with and without MPC
+
+The ret study `tclsh study/run.tcl ret mrl_rlatvbst_1` (decks study/ret/cut.sp and rise.sp, commit 2076729) is
+not a signoff bench. It runs two variants of the extracted netlist, which study/ret/prepare.tcl writes.
+
+- cut is the cell as drawn.
+- nocut has M2's drain moved from PU to VDDC, which leaves MPC driving PU alone.
 
 For the retained figures, SLEEP_B = 0, GATE = 0 and D = 0. Each state is a DC operating point found with VDD on
 and then followed as VDD is swept to 0 V. For NQ's rise, the latch is transparent and starts from the DC state
@@ -359,23 +434,15 @@ with D = 1. D falls in 50 ps, with 5 fF on Q. The results are given in the follo
 
 | figure | cut, tt | nocut, tt | cut, ss | nocut, ss |
 |---|---|---|---|---|
-| VDDC current retained, stored 1, NQ low (nA) | 0.256 | 19,770 | 1.207 | 11,357 |
-| VDDC current retained, stored 0, NQ high (nA) | 0.730 | 0.730 | 1.342 | 1.342 |
-| D falling to NQ rising (ps) | 280.1 | 347.7 | 443.2 | 541.2 |
-| D falling to Q falling (ps) | 460.1 | 576.3 | 753.7 | 931.1 |
-| X's rise as NQ rises (mV) | 952 | 818 | 843 | 720 |
+| VDDC current retained, stored 1, NQ low (nA) | 0.237 | 5,096 | 1.477 | 1,310 |
+| VDDC current retained, stored 0, NQ high (nA) | 0.172 | 0.172 | 1.194 | 1.194 |
+| D falling to NQ rising (ps) | 98.9 | 96.3 | 153.8 | 151.1 |
+| D falling to Q falling (ps) | 163.9 | 161.2 | 261.6 | 258.9 |
+| X's rise from NQ at 10% of VDD (mV) | 397 | 366 | 280 | 263 |
 
-MPC takes the stored-1 current from 19,770 nA to 0.256 nA at tt, under the 1,000 nA of the row
-retention_current.
-
-MPC does not slow NQ's rise. With it, NQ rises 19% sooner at tt, and X rises higher. The cause was not simulated
-separately.
-
-The nocut figures repeat those of `mrl_latvbst_1` (hold bench, 19,770 nA at tt). They are a second simulation of
-the same stage in another cell.
-
-X rises above VDDC, to 1.926 V at tt and 1.788 V at ss in rise.sp. As in `mrl_latvbst_1`, NQ and PU then sit
-under X, and signoff does not check voltages across devices.
+MPC takes the retained current with NQ low from 5,096 nA to 0.237 nA at tt, under the 1,000 nA of the row
+retention_current. Without MPC, M2's path from VDDC fights M4 and M5. With MPQ carrying NQ's rise, MPC delays
+it by 2.6 ps at tt, and X rises 31 mV more.
 
 ## 8. Views
 
@@ -389,8 +456,7 @@ The cell has the following views besides its layout and schematic.
 - The Liberty description `char/cells/mrl_rlatvbst_1.tcl` is written at tt and ss by `char/liberty.tcl`. It has
   no tables yet.
 
-The logic check of `signoff run` simulates the extracted cell against both views at tt and ss, and 60 steps
-agree at each corner. The check holds each input vector for 6 ns (`step_ns`), as for `mrl_latvbst_1`. At the
-1.8 ns that the check takes from this Liberty, 2 of 60 steps failed at ss, and a trial at 3 ns passed. VDDC is
-held at the corner's supply (`bias`, "mosretainlatch: design review of the plan", R-15). The check does not turn
-VDD off, which the retention bench does.
+The logic check of the signoff run simulates the extracted cell against both views at tt and ss, and 60 steps
+agree at each corner. The check holds each input vector for 6 ns (`step_ns`), as for `mrl_latvbst_1`. VDDC is
+held at the corner's supply (`bias`, "mosretainlatch: design review of the plan", R-15). The check does not
+turn VDD off, which the retention bench does.
