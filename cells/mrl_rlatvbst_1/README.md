@@ -191,7 +191,9 @@ The bootstrap bench and its rows read `mrl_latvbst_1` alone. In this cell the st
 gives X's rise from NQ at 10% of VDD as 397 mV at tt, 1.2 V, 25 C and 280 mV at ss, 1.08 V, 125 C, with X
 peaking at 1.076 V and 0.813 V. NQ reaches VDDC at every point of the study. X rises less than in
 `mrl_latvbst_1` (497.5 and 357.7 mV) on a different wiring, in which 0.58 fF of X's 1.11 fF goes to VSS
-against 0.31 fF of 1.03 fF there (section 6.1).
+against 0.31 fF of 1.03 fF there (section 6.1). No row reads this cell's rise, so the project's floor of 300 mV,
+which binds `mrl_latvbst_1`, does not hold it, and an M3 cut from X in this cell alone would pass every check
+(signoff/pending).
 
 ### 4.4 Device stress
 
