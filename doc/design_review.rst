@@ -246,7 +246,7 @@ The runs that the table names are the following.
      - `bash .ci/run` on a clean clone of commit 9ebd9be with an empty HOME and the shared folder beside
        it, 103 s on 8 cores (doc/budget.md, section 2.7)
    * - CI run of the rated VB-ST cells
-     - `bash .ci/run` on a clean clone of main after the VB-ST cells were redrawn within the device rating
-       (doc/budget.md names the commit)
+     - `bash .ci/run` on a clean clone of commit 45571fe with an empty HOME and the shared folder beside it,
+       156 s on 8 cores (doc/budget.md, section 2.8)
    * - study/ret
      - `tclsh study/run.tcl ret mrl_rlatvbst_1` at tt, on the extracted netlist

@@ -89,7 +89,7 @@ through the gate of M2, and that step is no bootstrap. On the cell within the de
 tt and 357.7 mV at ss, so bootstrap_vbst stays open. The project's row bootstrap_floor (at least 300 mV, in
 signoff/mosretainlatch.toml) holds the rise instead. With M3 cut from X (the fault m3_cut_from_x), the gate
 coupling of M2 alone gives 323.9 mV at tt and 248.1 mV at ss, so bootstrap_floor fails at ss (signoff run, faults
-check, extracted netlist, commit of the rated VB-ST cells).
+check, extracted netlist, the CI run of commit 45571fe).
 
 The window ends at 11 ns, which holds the rise of NQ at ss with room to spare. The boost and the peak
 are printed only when NQ passes VDD/2 rising within the window. Otherwise the run has no figure and signoff

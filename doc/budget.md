@@ -11,14 +11,14 @@ The plan's budget for each step is given below beside the latest measured wall t
 
 | step | budget (CPU-min) | latest wall (s) | section |
 |---|---|---|---|
-| tools | - | 1 | 2.7 |
-| tests | 2 | 44 | 2.7 |
-| cells, LEF, extract, lib | 3 | 4 | 2.7 |
+| tools | - | 1 | 2.8 |
+| tests | 2 | 82 | 2.8 |
+| cells, LEF, extract, lib | 3 | 4 | 2.8 |
 | characterisation | 42 | not built | |
-| block | 5 | 53 | 2.7 |
-| signoff | 30 | 48 | 2.7 |
+| block | 5 | 56 | 2.8 |
+| signoff | 30 | 72 | 2.8 |
 | Monte Carlo | 4 | not built | |
-| total | 86 | 103 | 2.7 |
+| total | 86 | 156 | 2.8 |
 
 ## 2. Measured runs
 
@@ -113,3 +113,17 @@ times below, as CI and make print them. CPU was not measured in this run.
 | block | `make block` | 53 |
 | signoff | as before, with the lock compared (faults 23 s, abutment 24 s, spec 18 s) | 48 |
 | total | `make test` | 102 |
+
+### 2.8 VB-ST cells within the device rating (commit 45571fe)
+
+`bash .ci/run` on a clean clone beside the shared folder took 156 s of wall time. The steps took the wall
+times below, as CI and make print them. CPU was not measured in this run.
+
+| step | what runs | wall (s) |
+|---|---|---|
+| tools | `.ci/tools` | 1 |
+| tests | `tclsh tests/all.tcl`, 261 tests, among them the stress bench and the bootstrap bench through `signoff sim` and the study's variants | 82 |
+| cells, LEF, extract, lib | Magic, 7 cells in parallel, `signoff extract` (2 s) and `char/liberty.tcl` | 4 |
+| block | `make block` | 56 |
+| signoff | as before, with the stress bench at tt and ss, 25 C and 125 C (spec 43 s, abutment 35 s, faults 29 s) | 72 |
+| total | `make test`, which runs the tests beside the cells and the block | 155 |
