@@ -4,8 +4,8 @@ mosretainlatch: review table
 
 The table holds one row for each finding of "mosretainlatch: design review of the plan" (R-1 to R-11 on the
 plan, R-12 to R-17 on the work after the first cells, R-18 to R-23 on the stress limit, the cut VB-ST latch
-and the characteriser) and for each case of the second review of the plan (cases 1 to 3). A row stays open
-until its part is built and its test has passed in a CI run.
+and the characteriser), for each case of the second review of the plan (cases 1 to 3) and for the retention
+entry, found after the reviews. A row stays open until its part is built and its test has passed in a CI run.
 
 1. Findings
 ===========
@@ -228,6 +228,11 @@ for none, and the test or run that covers it with its state. Figures are those o
        (retention_current, at most 1,000 nA), and mrl_latvbst_1, which now has MPC too, draws 1.20 nA at
        worst (static_vbst, at most 1,000 nA, against 19,770 nA as first drawn), both in the CI run of the
        rated VB-ST cells.
+   * - Entry
+     - GATE = 0, then SLEEP_B falls, takes mrl_rlatvbst_1's XMNA past the rating below 25 C.
+     - Medium, because the stress bench omits it.
+     - None. The rows bind at 25 C and 125 C.
+     - Open (signoff/pending, mrl:weak:stress_ret_entry_unrun).
 
 2. Runs
 =======

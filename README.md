@@ -15,7 +15,7 @@ Every cell is placed on site `mrl_site` (0.48 x 3.36 um) but the header switch, 
 | `mrl_latref_1` | reference latch (paper, section 2.1) | 10 | built |
 | `mrl_latst_1` | Schmitt-trigger latch (paper, section 2.2) | 13 | built |
 | `mrl_latvbst_1` | VB-ST latch (paper, sections 3.1 and 3.2), within the device rating | 19 | built |
-| `mrl_rlatvbst_1` | VB-ST retention latch, keeper on VDDC, within the device rating | 23 | built |
+| `mrl_rlatvbst_1` | VB-ST retention latch, keeper on VDDC, within the device rating at 1.32 V, 25 C and 125 C | 23 | built |
 | `mrl_hdrsw_1` | header switch from VDDC to VDD, double height | 10 | built |
 | `mrl_tap_1` | NWell to VDDC, substrate to VSS | 3 | built |
 | `mrl_fill_1` | rails, VDDC band and wells | 1 | built |

@@ -39,7 +39,8 @@ pull NQ down, and M6 holds Y at VDDC - Vth6 while NQ is high.
 
 The paper's stage bootstraps X well past the kit's rating of 1.6 V for every terminal pair of sg13_lv_nmos and
 sg13_lv_pmos, to 2.08 V at 1.32 V on this cell's wiring (section 7). The stage therefore departs from the
-paper, as in `mrl_latvbst_1`, and X peaks at 1.24 V at 1.32 V.
+paper, as in `mrl_latvbst_1`, and X peaks at 1.24 V at 1.32 V. The cell is within the rating at 1.32 V, at 25 C
+and 125 C, where the stress rows bind (section 4.4), and not below 25 C.
 
 ### 1.1 Sequence and its rules
 
@@ -211,7 +212,9 @@ with the worst device from stress_worst.txt of the same run.
 The row stress_ret (at most 1.6 V) passes with 1.509 V at ss and 25 C. M2 (X11 in the extracted netlist) is
 the worst device at every point, from its source PU to its body, each time just after N1 rises. MPC then turns
 off, and its gate lifts PU above VDDC. X itself peaks at 1.237 V at 1.32 V (tt, 25 C) and at 1.277 V at the
-kit's fast corner at -40 C (section 7.1).
+kit's fast corner at -40 C (section 7.1). The retention entry of section 1.1 (GATE = 0, then SLEEP_B falls),
+which the stress bench does not run, floats NA below VSS through XMNB's gate and so takes XMNA from drain to
+source to the rating at 25 C and past it at -40 C.
 
 ### 4.5 Critical charge of NQ
 
